@@ -1,0 +1,59 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/swdr16x16.toml
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+STIMULUS := benches/pattern_stimulus.spice benches/checkerboard_stimulus.spice benches/fast_stimulus.spice
+
+.PHONY: all netlists generated sim test pytest signoff trim deps clean
+all: netlists generated
+
+# NETLISTS
+# One xschem at a time: runs that start together can cut a netlist short.
+.NOTPARALLEL: netlists
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: cells/%.sch | build/netlists
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlists -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+build/netlists:
+	mkdir -p $@
+
+# GENERATED SOURCES
+# Committed with their scripts; a rebuild must reproduce them exactly.
+generated: spice/array.spice $(STIMULUS)
+	git diff --exit-code -- spice/array.spice $(STIMULUS)
+
+spice/array.spice: spice/make_array.py
+	$(PYTHON) $<
+
+$(STIMULUS) &: benches/stimulus.py
+	$(PYTHON) $<
+
+# RUNS
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
+sim: all
+	signoff sim $(CONFIG) checkerboard --corner tt
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: pytest
+	$(MAKE) signoff
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+trim: all
+	$(PYTHON) trim/search.py
+
+clean:
+	rm -rf build

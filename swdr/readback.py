@@ -1,0 +1,112 @@
+"""Whole-macro readback: replays the pins into a behavioural memory and compares rdata, cycle by cycle."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+
+from .waves import WaveError, crossings, load, value_at
+
+WORDS, BITS, ADDRESS_BITS = 16, 16, 4
+
+
+@dataclass
+class Result:
+    errors: int = 0
+    bits_checked: int = 0
+    reads: int = 0
+    access: list = field(default_factory=list)  # (seconds from clk, bit, cycle)
+    misses: list = field(default_factory=list)  # (cycle, bit, expected)
+
+    @property
+    def t_access(self):
+        if not self.access:
+            raise WaveError("no rdata bit toggled on a correct read, so there is no access time")
+        return max(self.access)[0]
+
+
+def _level(waves, name, when, vdd):
+    return value_at(waves.time, waves[name], when) > vdd / 2
+
+
+def _bus(waves, stem, width, when, vdd):
+    return sum(_level(waves, f"{stem}{bit}", when, vdd) << bit for bit in range(width))
+
+
+def check(waves, vdd):
+    """Registers the pins at each clk rise and holds rdata, at the next rise, to what the memory must return."""
+    rises = crossings(waves.time, waves["clk"], vdd / 2, "rise")
+    if len(rises) < 2:
+        raise WaveError("fewer than two clock rises at the pin")
+    memory = [None] * WORDS
+    result, held = Result(), None
+    for cycle, (start, end) in enumerate(zip(rises, rises[1:])):
+        read = _level(waves, "re", start, vdd)
+        write = _level(waves, "we", start, vdd)
+        read_word = _bus(waves, "raddr", ADDRESS_BITS, start, vdd)
+        write_word = _bus(waves, "waddr", ADDRESS_BITS, start, vdd)
+        if read and write and read_word == write_word:
+            raise WaveError(f"cycle {cycle} reads and writes word {read_word}, which lies outside the specification")
+        if read:
+            held = memory[read_word]
+            result.reads += 1
+        if write:
+            memory[write_word] = _bus(waves, "wdata", BITS, start, vdd)
+        if held is None:
+            continue
+        for bit in range(BITS):
+            expected = bool(held >> bit & 1)
+            if _level(waves, f"rdata{bit}", end, vdd) != expected:
+                result.errors += 1
+                result.misses.append((cycle, bit, int(expected)))
+                continue
+            result.bits_checked += 1
+            if read and _level(waves, f"rdata{bit}", start, vdd) != expected:
+                edge = "rise" if expected else "fall"
+                times = [t for t in crossings(waves.time, waves[f"rdata{bit}"], vdd / 2, edge) if start < t <= end]
+                result.access.append((times[0] - start, bit, cycle))
+    result.bits_checked += result.errors
+    return result
+
+
+def window_gap(waves, vdd, wz_names, window="pch_b"):
+    """Least time between any WZ edge and a read's sensing window, from pch_b rising to pch_b falling.
+
+    Negative where an edge falls inside a window. The window runs to the precharge's return, which follows the
+    sense amplifier's decision, so it is never shorter than the sensing window itself."""
+    opens = crossings(waves.time, waves[window], vdd / 2, "rise")
+    shuts = crossings(waves.time, waves[window], vdd / 2, "fall")
+    windows = [(begin, min([t for t in shuts if t > begin], default=waves.time[-1])) for begin in opens]
+    edges = [t for name in wz_names for t in crossings(waves.time, waves[name], vdd / 2)]
+    if not windows or not edges:
+        raise WaveError("no sensing window or no WZ edge in the run, so the gap is not measured")
+    return min(max(begin - t, t - end) for begin, end in windows for t in edges)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waves", help="wrdata file, relative to $SIGNOFF_DIR where that is set")
+    parser.add_argument("--wz", nargs="*", default=[], help="WZ signals whose edges must stay out of the sensing window")
+    parser.add_argument("--window", default="pch_b", help="the precharge control whose high phase is the sensing window")
+    args = parser.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.waves)
+    try:
+        waves = load(path)
+        vdd = float(value_at(waves.time, waves["vdd"], waves.time[-1]))
+        result = check(waves, vdd)
+        print(f"errors = {result.errors}")
+        print(f"bits_checked = {result.bits_checked}")
+        print(f"reads = {result.reads}")
+        print(f"t_access_ns = {result.t_access * 1e9:.4f}")
+        if args.wz:
+            print(f"wz_window_gap_ps = {window_gap(waves, vdd, args.wz, args.window) * 1e12:.1f}")
+        for cycle, bit, expected in result.misses[:20]:
+            print(f"miss: cycle {cycle} rdata{bit} expected {expected}")
+    except WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from swdr import readback
+from swdr.waves import WaveError, Waves, crossings, load
+
+VDD, PERIOD, STEP = 1.8, 5e-9, 1e-12
+
+
+def ramp(time, edges, start=0.0):
+    """A 0/VDD waveform from (time, level) edges with 50 ps transitions."""
+    values = np.full_like(time, start * VDD)
+    for when, level in edges:
+        rising = np.clip((time - when) / 50e-12, 0, 1)
+        values = np.where(time >= when, values + (level * VDD - values) * rising, values)
+    return values
+
+
+def macro(cycles, outputs):
+    """cycles: list of dicts (we, waddr, wdata, re, raddr) set 1 ns before each rise at k*PERIOD + 1 ns.
+    outputs: {bit: [(time, level)]} for rdata."""
+    time = np.arange(0, (len(cycles) + 1) * PERIOD + 1e-9, STEP)
+    rises = [k * PERIOD + 1e-9 for k in range(len(cycles) + 1)]
+    signals = {"clk": ramp(time, [e for t in rises for e in ((t, 1), (t + PERIOD / 2, 0))]), "vdd": np.full_like(time, VDD)}
+
+    def bus(name, width, pick):
+        for bit in range(width):
+            signals[f"{name}{bit}"] = ramp(time, [(rises[k] - 1e-9, pick(c) >> bit & 1) for k, c in enumerate(cycles)])
+
+    bus("we", 1, lambda c: c.get("we", 0))
+    bus("re", 1, lambda c: c.get("re", 0))
+    bus("waddr", 4, lambda c: c.get("waddr", 0))
+    bus("raddr", 4, lambda c: c.get("raddr", 0))
+    bus("wdata", 16, lambda c: c.get("wdata", 0))
+    signals = {name.rstrip("0") if name in ("we0", "re0") else name: wave for name, wave in signals.items()}
+    for bit in range(16):
+        signals[f"rdata{bit}"] = ramp(time, outputs.get(bit, []))
+    return Waves(time, signals), rises
+
+
+def test_correct_reads_give_the_slowest_toggle():
+    cycles = [dict(we=1, waddr=3, wdata=0x0003), dict(we=1, waddr=12, wdata=0x0000), dict(re=1, raddr=3), dict(re=1, raddr=12), {}]
+    rises = [k * PERIOD + 1e-9 for k in range(6)]
+    outputs = {0: [(rises[2] + 1.5e-9, 1), (rises[3] + 2.5e-9, 0)], 1: [(rises[2] + 2.0e-9, 1), (rises[3] + 1.0e-9, 0)]}
+    waves, _ = macro(cycles, outputs)
+    result = readback.check(waves, VDD)
+    assert result.errors == 0
+    assert result.reads == 2
+    assert result.bits_checked == 3 * 16  # two reads and the held cycle after them
+    assert result.t_access == pytest.approx(2.5e-9, abs=5e-12)  # bit 0 falling; clk and rdata ramps alike
+
+
+def test_worst_bit_wins_in_either_order():
+    cycles = [dict(we=1, waddr=1, wdata=0x0003), dict(re=1, raddr=1), {}]
+    rises = [k * PERIOD + 1e-9 for k in range(4)]
+    for slow, fast in ((0, 1), (1, 0)):
+        outputs = {slow: [(rises[1] + 3.0e-9, 1)], fast: [(rises[1] + 1.2e-9, 1)]}
+        waves, _ = macro(cycles, outputs)
+        result = readback.check(waves, VDD)
+        assert result.errors == 0
+        assert result.t_access == pytest.approx(3.0e-9, abs=5e-12)
+
+
+def test_wrong_bit_and_lost_hold_are_errors():
+    cycles = [dict(we=1, waddr=5, wdata=0x0001), dict(re=1, raddr=5), dict(), {}]
+    rises = [k * PERIOD + 1e-9 for k in range(5)]
+    outputs = {0: [(rises[1] + 1e-9, 1), (rises[2] + 1e-9, 0)], 7: [(rises[1] + 1e-9, 1)]}
+    waves, _ = macro(cycles, outputs)
+    result = readback.check(waves, VDD)
+    # bit 7 wrong in the read and both held cycles; bit 0 lost in both cycles with re low
+    assert result.errors == 3 + 2
+    assert result.bits_checked == 3 * 16
+
+
+def test_same_word_read_and_write_is_refused():
+    waves, _ = macro([dict(we=1, waddr=2, re=1, raddr=2), {}], {})
+    with pytest.raises(WaveError, match="outside the specification"):
+        readback.check(waves, VDD)
+
+
+def test_window_gap_sign_and_least():
+    time = np.arange(0, 10e-9, STEP)
+    pch = ramp(time, [(2e-9, 1), (4e-9, 0)])
+    early = ramp(time, [(1.5e-9, 0)], start=1)  # 0.5 ns before the window opens
+    inside = ramp(time, [(3e-9, 0)], start=1)  # 1 ns inside
+    late = ramp(time, [(4.3e-9, 1)])  # 0.3 ns after it shuts
+    for names in (["early", "late"], ["late", "early"]):
+        waves = Waves(time, {"pch_b": pch, "early": early, "late": late, "inside": inside})
+        assert readback.window_gap(waves, VDD, names) == pytest.approx(0.3e-9, abs=3e-12)
+    assert readback.window_gap(waves, VDD, ["early", "inside"]) == pytest.approx(-1e-9, abs=3e-12)
+
+
+def test_crossings_keep_direction():
+    time = np.linspace(0, 1, 101)
+    wave = np.where(time < 0.3, 0.0, np.where(time < 0.7, 1.0, 0.0))
+    assert crossings(time, wave, 0.5, "rise") == pytest.approx([0.295], abs=1e-9)
+    assert crossings(time, wave, 0.5, "fall") == pytest.approx([0.695], abs=1e-9)
+
+
+def test_bad_files_fail(tmp_path):
+    with pytest.raises(WaveError, match="no such"):
+        load(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(clk)\n0 0\n1e-9 x\n")
+    with pytest.raises(WaveError, match="not a number"):
+        load(garbled)
+    headless = tmp_path / "headless.txt"
+    headless.write_text("0 0\n1e-9 1\n")
+    with pytest.raises(WaveError, match="first line"):
+        load(headless)
+    short = tmp_path / "short.txt"
+    short.write_text("time clk\n0 0 0\n")
+    with pytest.raises(WaveError, match="columns"):
+        load(short)
+
+
+def test_main_fails_on_missing_signal(tmp_path, capsys):
+    path = tmp_path / "w.txt"
+    path.write_text("time vdd clk\n0 1.8 0\n1e-9 1.8 1.8\n2e-9 1.8 0\n")
+    assert readback.main([str(path)]) == 1
+    assert "error:" in capsys.readouterr().err
