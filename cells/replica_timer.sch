@@ -1,0 +1,472 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=rp}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=pch_b}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=t0}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=t1}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=t2}
+C {opin.sym} -300 200 0 0 {name=p6 lab=sae}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
+T {REPLICA WORDLINE} 0 -160 0 0 0.3 0.3 {}
+T {The last two stages of the wordline driver, its wire and a 16-cell load repeat the read row. The predecoder, its wire, the row NAND
+and the NOR are left out, so the replica wordline leads RWL by about the delay of the detector and the sae driver.} 0 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MB5 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as the wordline driver} 840 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -30 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 780 0 0 0 {name=l34 lab=rp}
+C {lab_pin.sym} 820 30 0 0 {name=l35 lab=y}
+C {lab_pin.sym} 820 0 0 0 {name=l36 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MB6 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {as the wordline driver} 840 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 270 0 0 {name=l37 lab=y}
+C {lab_pin.sym} 780 300 0 0 {name=l38 lab=rp}
+C {lab_pin.sym} 820 330 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 820 300 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MB7 W=8.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as the wordline driver} 1040 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 -30 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l42 lab=y}
+C {lab_pin.sym} 1020 30 0 0 {name=l43 lab=rwl_near}
+C {lab_pin.sym} 1020 0 0 0 {name=l44 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MB8 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {as the wordline driver} 1040 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 270 0 0 {name=l45 lab=rwl_near}
+C {lab_pin.sym} 980 300 0 0 {name=l46 lab=y}
+C {lab_pin.sym} 1020 330 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1020 300 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/res_generic_m1.sym} 1200 0 0 0 {name=R1 W=0.14 L=64 model=res_generic_m1 mult=1}
+T {row wire estimate, 64 um of metal 1} 1240 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 -30 0 0 {name=l49 lab=rwl_near}
+C {lab_pin.sym} 1200 30 0 0 {name=l50 lab=rwl}
+C {capa.sym} 1400 0 0 0 {name=C1 value=5f m=1}
+T {near half of the row wire} 1440 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -30 0 0 {name=l51 lab=rwl_near}
+C {lab_pin.sym} 1400 30 0 0 {name=l52 lab=vss}
+C {capa.sym} 1600 0 0 0 {name=C2 value=5f m=1}
+T {far half of the row wire} 1640 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -30 0 0 {name=l53 lab=rwl}
+C {lab_pin.sym} 1600 30 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=ML1 W=5.04 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {twelve read gates on the low side of their cells, one device for twelve} 1240 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 270 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 1180 300 0 0 {name=l56 lab=rwl}
+C {lab_pin.sym} 1220 330 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 1220 300 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=ML2 W=5.04 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {twelve read gates on the high side of their cells} 1440 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 270 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 1380 300 0 0 {name=l60 lab=rwl}
+C {lab_pin.sym} 1420 330 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 1420 300 0 0 {name=l62 lab=vss}
+T {REPLICA CELLS} 0 440 0 0 0.3 0.3 {}
+T {Four cells with the array's devices, each with A tied to vdd, so that RBLR falls through N6, N2 and N3 as a stored 1 is read.} 0 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MC1P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cell P1} 40 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 570 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l64 lab=b1}
+C {lab_pin.sym} 20 630 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 20 600 0 0 {name=l66 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MC1N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N1} 240 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 570 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 180 600 0 0 {name=l68 lab=b1}
+C {lab_pin.sym} 220 630 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 220 600 0 0 {name=l70 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MC1P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cell P2} 440 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 570 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 380 600 0 0 {name=l72 lab=vdd}
+C {lab_pin.sym} 420 630 0 0 {name=l73 lab=b1}
+C {lab_pin.sym} 420 600 0 0 {name=l74 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MC1N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N2} 640 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 570 0 0 {name=l75 lab=b1}
+C {lab_pin.sym} 580 600 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 620 630 0 0 {name=l77 lab=tail1}
+C {lab_pin.sym} 620 600 0 0 {name=l78 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MC1N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N3, WS high} 840 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 570 0 0 {name=l79 lab=tail1}
+C {lab_pin.sym} 780 600 0 0 {name=l80 lab=vdd}
+C {lab_pin.sym} 820 630 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 820 600 0 0 {name=l82 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MC1N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N4, WWL low, WZ high} 1040 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 570 0 0 {name=l83 lab=b1}
+C {lab_pin.sym} 980 600 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1020 630 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 1020 600 0 0 {name=l86 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MC1N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N5, its bitline held at vdd} 1240 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 570 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 1180 600 0 0 {name=l88 lab=rwl}
+C {lab_pin.sym} 1220 630 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 1220 600 0 0 {name=l90 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MC1N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N6, discharges RBLR} 1440 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 570 0 0 {name=l91 lab=rblr}
+C {lab_pin.sym} 1380 600 0 0 {name=l92 lab=rwl}
+C {lab_pin.sym} 1420 630 0 0 {name=l93 lab=b1}
+C {lab_pin.sym} 1420 600 0 0 {name=l94 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MC2P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cell P1} 40 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 770 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} -20 800 0 0 {name=l96 lab=b2}
+C {lab_pin.sym} 20 830 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 20 800 0 0 {name=l98 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MC2N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N1} 240 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 770 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 180 800 0 0 {name=l100 lab=b2}
+C {lab_pin.sym} 220 830 0 0 {name=l101 lab=vss}
+C {lab_pin.sym} 220 800 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MC2P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cell P2} 440 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 770 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 380 800 0 0 {name=l104 lab=vdd}
+C {lab_pin.sym} 420 830 0 0 {name=l105 lab=b2}
+C {lab_pin.sym} 420 800 0 0 {name=l106 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MC2N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N2} 640 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 770 0 0 {name=l107 lab=b2}
+C {lab_pin.sym} 580 800 0 0 {name=l108 lab=vdd}
+C {lab_pin.sym} 620 830 0 0 {name=l109 lab=tail2}
+C {lab_pin.sym} 620 800 0 0 {name=l110 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MC2N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N3, WS high} 840 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 770 0 0 {name=l111 lab=tail2}
+C {lab_pin.sym} 780 800 0 0 {name=l112 lab=vdd}
+C {lab_pin.sym} 820 830 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 820 800 0 0 {name=l114 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MC2N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N4, WWL low, WZ high} 1040 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 770 0 0 {name=l115 lab=b2}
+C {lab_pin.sym} 980 800 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 1020 830 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 1020 800 0 0 {name=l118 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MC2N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N5, its bitline held at vdd} 1240 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 770 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 1180 800 0 0 {name=l120 lab=rwl}
+C {lab_pin.sym} 1220 830 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} 1220 800 0 0 {name=l122 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MC2N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N6, discharges RBLR} 1440 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 770 0 0 {name=l123 lab=rblr}
+C {lab_pin.sym} 1380 800 0 0 {name=l124 lab=rwl}
+C {lab_pin.sym} 1420 830 0 0 {name=l125 lab=b2}
+C {lab_pin.sym} 1420 800 0 0 {name=l126 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MC3P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cell P1} 40 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 970 0 0 {name=l127 lab=vdd}
+C {lab_pin.sym} -20 1000 0 0 {name=l128 lab=b3}
+C {lab_pin.sym} 20 1030 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 20 1000 0 0 {name=l130 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MC3N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N1} 240 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 970 0 0 {name=l131 lab=vdd}
+C {lab_pin.sym} 180 1000 0 0 {name=l132 lab=b3}
+C {lab_pin.sym} 220 1030 0 0 {name=l133 lab=vss}
+C {lab_pin.sym} 220 1000 0 0 {name=l134 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MC3P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cell P2} 440 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 970 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 380 1000 0 0 {name=l136 lab=vdd}
+C {lab_pin.sym} 420 1030 0 0 {name=l137 lab=b3}
+C {lab_pin.sym} 420 1000 0 0 {name=l138 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MC3N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N2} 640 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 970 0 0 {name=l139 lab=b3}
+C {lab_pin.sym} 580 1000 0 0 {name=l140 lab=vdd}
+C {lab_pin.sym} 620 1030 0 0 {name=l141 lab=tail3}
+C {lab_pin.sym} 620 1000 0 0 {name=l142 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MC3N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N3, WS high} 840 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 970 0 0 {name=l143 lab=tail3}
+C {lab_pin.sym} 780 1000 0 0 {name=l144 lab=vdd}
+C {lab_pin.sym} 820 1030 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 820 1000 0 0 {name=l146 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MC3N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N4, WWL low, WZ high} 1040 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 970 0 0 {name=l147 lab=b3}
+C {lab_pin.sym} 980 1000 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} 1020 1030 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} 1020 1000 0 0 {name=l150 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MC3N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N5, its bitline held at vdd} 1240 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 970 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 1180 1000 0 0 {name=l152 lab=rwl}
+C {lab_pin.sym} 1220 1030 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 1220 1000 0 0 {name=l154 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MC3N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N6, discharges RBLR} 1440 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 970 0 0 {name=l155 lab=rblr}
+C {lab_pin.sym} 1380 1000 0 0 {name=l156 lab=rwl}
+C {lab_pin.sym} 1420 1030 0 0 {name=l157 lab=b3}
+C {lab_pin.sym} 1420 1000 0 0 {name=l158 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MC4P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cell P1} 40 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1170 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l160 lab=b4}
+C {lab_pin.sym} 20 1230 0 0 {name=l161 lab=vdd}
+C {lab_pin.sym} 20 1200 0 0 {name=l162 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MC4N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N1} 240 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1170 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} 180 1200 0 0 {name=l164 lab=b4}
+C {lab_pin.sym} 220 1230 0 0 {name=l165 lab=vss}
+C {lab_pin.sym} 220 1200 0 0 {name=l166 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MC4P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cell P2} 440 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1170 0 0 {name=l167 lab=vdd}
+C {lab_pin.sym} 380 1200 0 0 {name=l168 lab=vdd}
+C {lab_pin.sym} 420 1230 0 0 {name=l169 lab=b4}
+C {lab_pin.sym} 420 1200 0 0 {name=l170 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MC4N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N2} 640 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1170 0 0 {name=l171 lab=b4}
+C {lab_pin.sym} 580 1200 0 0 {name=l172 lab=vdd}
+C {lab_pin.sym} 620 1230 0 0 {name=l173 lab=tail4}
+C {lab_pin.sym} 620 1200 0 0 {name=l174 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MC4N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N3, WS high} 840 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1170 0 0 {name=l175 lab=tail4}
+C {lab_pin.sym} 780 1200 0 0 {name=l176 lab=vdd}
+C {lab_pin.sym} 820 1230 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 820 1200 0 0 {name=l178 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MC4N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N4, WWL low, WZ high} 1040 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1170 0 0 {name=l179 lab=b4}
+C {lab_pin.sym} 980 1200 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 1020 1230 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 1020 1200 0 0 {name=l182 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MC4N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N5, its bitline held at vdd} 1240 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1170 0 0 {name=l183 lab=vdd}
+C {lab_pin.sym} 1180 1200 0 0 {name=l184 lab=rwl}
+C {lab_pin.sym} 1220 1230 0 0 {name=l185 lab=vdd}
+C {lab_pin.sym} 1220 1200 0 0 {name=l186 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MC4N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cell N6, discharges RBLR} 1440 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1170 0 0 {name=l187 lab=rblr}
+C {lab_pin.sym} 1380 1200 0 0 {name=l188 lab=rwl}
+C {lab_pin.sym} 1420 1230 0 0 {name=l189 lab=b4}
+C {lab_pin.sym} 1420 1200 0 0 {name=l190 lab=vss}
+T {REPLICA BITLINE} 0 1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MD1 W=5.04 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X pd=17.04}
+T {drains of the twelve idle cells, one device for twelve with their junction perimeter} 40 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1470 0 0 {name=l191 lab=rblr}
+C {lab_pin.sym} -20 1500 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 20 1530 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 20 1500 0 0 {name=l194 lab=vss}
+C {sky130_fd_pr/res_generic_m1.sym} 200 1500 0 0 {name=R2 W=0.14 L=45 model=res_generic_m1 mult=1}
+T {bitline wire estimate, 45 um of metal 1} 240 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 1470 0 0 {name=l195 lab=rblr_near}
+C {lab_pin.sym} 200 1530 0 0 {name=l196 lab=rblr}
+C {capa.sym} 400 1500 0 0 {name=C3 value=4f m=1}
+T {near half of the bitline wire} 440 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 1470 0 0 {name=l197 lab=rblr_near}
+C {lab_pin.sym} 400 1530 0 0 {name=l198 lab=vss}
+C {capa.sym} 600 1500 0 0 {name=C4 value=4f m=1}
+T {far half of the bitline wire} 640 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 1470 0 0 {name=l199 lab=rblr}
+C {lab_pin.sym} 600 1530 0 0 {name=l200 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {precharge, two in series} 840 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1470 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 780 1500 0 0 {name=l206 lab=pch_b}
+C {lab_pin.sym} 820 1530 0 0 {name=l207 lab=precharge_mid}
+C {lab_pin.sym} 820 1500 0 0 {name=l208 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {precharge, two in series} 1040 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1470 0 0 {name=l305 lab=precharge_mid}
+C {lab_pin.sym} 980 1500 0 0 {name=l306 lab=rp}
+C {lab_pin.sym} 1020 1530 0 0 {name=l307 lab=rblr_near}
+C {lab_pin.sym} 1020 1500 0 0 {name=l308 lab=vdd}
+T {RBLR is released by rp, ahead of pch_b, because the column's precharge ends only as RWL rises and the replica
+must fire within a few tens of picoseconds of RWL. pch_b holds it released until the sense has ended.} 0 1360 0 0 0.2 0.2 {}
+T {TRIM LOAD} 0 1660 0 0 0.3 0.3 {}
+T {Each unit is switched by a transmission gate, because an NMOS switch alone passes only part of the swing and shows a third to a half of its load.
+A keeper holds an unused unit at vdd.} 0 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MT0P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {complement of t0} 40 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1770 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=l210 lab=t0}
+C {lab_pin.sym} 20 1830 0 0 {name=l211 lab=t0_b}
+C {lab_pin.sym} 20 1800 0 0 {name=l212 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MT0N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum} 40 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2070 0 0 {name=l213 lab=t0_b}
+C {lab_pin.sym} -20 2100 0 0 {name=l214 lab=t0}
+C {lab_pin.sym} 20 2130 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 20 2100 0 0 {name=l216 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2100 0 0 {name=MS0N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, settles one unit well inside the detection time} 240 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 2070 0 0 {name=l217 lab=rblr_near}
+C {lab_pin.sym} 180 2100 0 0 {name=l218 lab=t0}
+C {lab_pin.sym} 220 2130 0 0 {name=l219 lab=unit0}
+C {lab_pin.sym} 220 2100 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MS0P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switch, carries the level near vdd} 240 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1770 0 0 {name=l221 lab=rblr_near}
+C {lab_pin.sym} 180 1800 0 0 {name=l222 lab=t0_b}
+C {lab_pin.sym} 220 1830 0 0 {name=l223 lab=unit0}
+C {lab_pin.sym} 220 1800 0 0 {name=l224 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MK0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {keeper} 440 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1770 0 0 {name=l225 lab=vdd}
+C {lab_pin.sym} 380 1800 0 0 {name=l226 lab=t0}
+C {lab_pin.sym} 420 1830 0 0 {name=l227 lab=unit0}
+C {lab_pin.sym} 420 1800 0 0 {name=l228 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MU0 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {one unit of load, a gate held in inversion} 440 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2070 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 380 2100 0 0 {name=l230 lab=unit0}
+C {lab_pin.sym} 420 2130 0 0 {name=l231 lab=vss}
+C {lab_pin.sym} 420 2100 0 0 {name=l232 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MT1P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {complement of t1} 640 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1770 0 0 {name=l233 lab=vdd}
+C {lab_pin.sym} 580 1800 0 0 {name=l234 lab=t1}
+C {lab_pin.sym} 620 1830 0 0 {name=l235 lab=t1_b}
+C {lab_pin.sym} 620 1800 0 0 {name=l236 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=MT1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum} 640 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2070 0 0 {name=l237 lab=t1_b}
+C {lab_pin.sym} 580 2100 0 0 {name=l238 lab=t1}
+C {lab_pin.sym} 620 2130 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 620 2100 0 0 {name=l240 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=MS1N W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, twice unit 0} 840 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2070 0 0 {name=l241 lab=rblr_near}
+C {lab_pin.sym} 780 2100 0 0 {name=l242 lab=t1}
+C {lab_pin.sym} 820 2130 0 0 {name=l243 lab=unit1}
+C {lab_pin.sym} 820 2100 0 0 {name=l244 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=MS1P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switch, twice unit 0} 840 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1770 0 0 {name=l245 lab=rblr_near}
+C {lab_pin.sym} 780 1800 0 0 {name=l246 lab=t1_b}
+C {lab_pin.sym} 820 1830 0 0 {name=l247 lab=unit1}
+C {lab_pin.sym} 820 1800 0 0 {name=l248 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1800 0 0 {name=MK1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {keeper} 1040 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1770 0 0 {name=l249 lab=vdd}
+C {lab_pin.sym} 980 1800 0 0 {name=l250 lab=t1}
+C {lab_pin.sym} 1020 1830 0 0 {name=l251 lab=unit1}
+C {lab_pin.sym} 1020 1800 0 0 {name=l252 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2100 0 0 {name=MU1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two units} 1040 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 2070 0 0 {name=l253 lab=vss}
+C {lab_pin.sym} 980 2100 0 0 {name=l254 lab=unit1}
+C {lab_pin.sym} 1020 2130 0 0 {name=l255 lab=vss}
+C {lab_pin.sym} 1020 2100 0 0 {name=l256 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MT2P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {complement of t2} 1240 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1770 0 0 {name=l257 lab=vdd}
+C {lab_pin.sym} 1180 1800 0 0 {name=l258 lab=t2}
+C {lab_pin.sym} 1220 1830 0 0 {name=l259 lab=t2_b}
+C {lab_pin.sym} 1220 1800 0 0 {name=l260 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=MT2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum} 1240 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2070 0 0 {name=l261 lab=t2_b}
+C {lab_pin.sym} 1180 2100 0 0 {name=l262 lab=t2}
+C {lab_pin.sym} 1220 2130 0 0 {name=l263 lab=vss}
+C {lab_pin.sym} 1220 2100 0 0 {name=l264 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2100 0 0 {name=MS2N W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, four times unit 0} 1440 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 2070 0 0 {name=l265 lab=rblr_near}
+C {lab_pin.sym} 1380 2100 0 0 {name=l266 lab=t2}
+C {lab_pin.sym} 1420 2130 0 0 {name=l267 lab=unit2}
+C {lab_pin.sym} 1420 2100 0 0 {name=l268 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1800 0 0 {name=MS2P W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switch, four times unit 0} 1440 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1770 0 0 {name=l269 lab=rblr_near}
+C {lab_pin.sym} 1380 1800 0 0 {name=l270 lab=t2_b}
+C {lab_pin.sym} 1420 1830 0 0 {name=l271 lab=unit2}
+C {lab_pin.sym} 1420 1800 0 0 {name=l272 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1800 0 0 {name=MK2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {keeper} 1640 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1770 0 0 {name=l273 lab=vdd}
+C {lab_pin.sym} 1580 1800 0 0 {name=l274 lab=t2}
+C {lab_pin.sym} 1620 1830 0 0 {name=l275 lab=unit2}
+C {lab_pin.sym} 1620 1800 0 0 {name=l276 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=MU2 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {four units} 1640 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 2070 0 0 {name=l277 lab=vss}
+C {lab_pin.sym} 1580 2100 0 0 {name=l278 lab=unit2}
+C {lab_pin.sym} 1620 2130 0 0 {name=l279 lab=vss}
+C {lab_pin.sym} 1620 2100 0 0 {name=l280 lab=vss}
+T {DETECTOR AND SAE DRIVER} 0 2260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MX1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {strong, so that the detector trips high} 40 2340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2370 0 0 {name=l281 lab=vdd}
+C {lab_pin.sym} -20 2400 0 0 {name=l282 lab=rblr_near}
+C {lab_pin.sym} 20 2430 0 0 {name=l283 lab=detect}
+C {lab_pin.sym} 20 2400 0 0 {name=l284 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MX2 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak and long} 40 2640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2670 0 0 {name=l285 lab=detect}
+C {lab_pin.sym} -20 2700 0 0 {name=l286 lab=rblr_near}
+C {lab_pin.sym} 20 2730 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 20 2700 0 0 {name=l288 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2400 0 0 {name=MX3 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fan-out of four into the last stage} 240 2340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 2370 0 0 {name=l289 lab=vdd}
+C {lab_pin.sym} 180 2400 0 0 {name=l290 lab=detect}
+C {lab_pin.sym} 220 2430 0 0 {name=l291 lab=detect_b}
+C {lab_pin.sym} 220 2400 0 0 {name=l292 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2700 0 0 {name=MX4 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {strong, the sae rise follows this fall} 240 2640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 2670 0 0 {name=l293 lab=detect_b}
+C {lab_pin.sym} 180 2700 0 0 {name=l294 lab=detect}
+C {lab_pin.sym} 220 2730 0 0 {name=l295 lab=vss}
+C {lab_pin.sym} 220 2700 0 0 {name=l296 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=MX5 W=10 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {16 sense amplifier tails and 15 fF of wire} 440 2340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2370 0 0 {name=l297 lab=vdd}
+C {lab_pin.sym} 380 2400 0 0 {name=l298 lab=detect_b}
+C {lab_pin.sym} 420 2430 0 0 {name=l299 lab=sae}
+C {lab_pin.sym} 420 2400 0 0 {name=l300 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2700 0 0 {name=MX6 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sae fall, not timed} 440 2640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2670 0 0 {name=l301 lab=sae}
+C {lab_pin.sym} 380 2700 0 0 {name=l302 lab=detect_b}
+C {lab_pin.sym} 420 2730 0 0 {name=l303 lab=vss}
+C {lab_pin.sym} 420 2700 0 0 {name=l304 lab=vss}
+T {DETECTOR RESET} 800 2260 0 0 0.3 0.3 {}
+T {detect is cleared while RBLR is precharged, because the weak pull-down alone left sae high into the next read at ss.} 800 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MR1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two in series} 840 2340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2370 0 0 {name=l309 lab=vdd}
+C {lab_pin.sym} 780 2400 0 0 {name=l310 lab=pch_b}
+C {lab_pin.sym} 820 2430 0 0 {name=l311 lab=reset_mid}
+C {lab_pin.sym} 820 2400 0 0 {name=l312 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MR2 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two in series} 1040 2340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 2370 0 0 {name=l313 lab=reset_mid}
+C {lab_pin.sym} 980 2400 0 0 {name=l314 lab=rp}
+C {lab_pin.sym} 1020 2430 0 0 {name=l315 lab=precharging}
+C {lab_pin.sym} 1020 2400 0 0 {name=l316 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=MR3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum} 840 2640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2670 0 0 {name=l317 lab=precharging}
+C {lab_pin.sym} 780 2700 0 0 {name=l318 lab=pch_b}
+C {lab_pin.sym} 820 2730 0 0 {name=l319 lab=vss}
+C {lab_pin.sym} 820 2700 0 0 {name=l320 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2700 0 0 {name=MR4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum} 1040 2640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 2670 0 0 {name=l321 lab=precharging}
+C {lab_pin.sym} 980 2700 0 0 {name=l322 lab=rp}
+C {lab_pin.sym} 1020 2730 0 0 {name=l323 lab=vss}
+C {lab_pin.sym} 1020 2700 0 0 {name=l324 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MR5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {clears detect, off through the whole read} 1240 2640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2670 0 0 {name=l325 lab=detect}
+C {lab_pin.sym} 1180 2700 0 0 {name=l326 lab=precharging}
+C {lab_pin.sym} 1220 2730 0 0 {name=l327 lab=vss}
+C {lab_pin.sym} 1220 2700 0 0 {name=l328 lab=vss}
