@@ -8,7 +8,7 @@ T {DELAY PAST THE FLOPS AND THE WZ FALL} 0 -400 0 0 0.3 0.3 {}
 T {READ DONE LATCH} 1800 -400 0 0 0.3 0.3 {}
 T {READ PULSE} 2400 -400 0 0 0.3 0.3 {}
 T {PRECHARGE RELEASE, HELD PAST THE SENSE} 3000 -400 0 0 0.3 0.3 {}
-T {rd_go trails the write path's ck_late by four more stages, so that WZ of a written 1 is low before pch_b rises.
+T {rd_go trails the write path's ck_late by two more long stages, so that WZ of a written 1 is low before pch_b rises.
 The done latch clears only from rd_reset, one stage after rd_go falls, so the pulse cannot restart late in the cycle.} 0 -560 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=ck}
 C {ipin.sym} -300 -60 0 0 {name=p2 lab=re_q}
@@ -48,54 +48,14 @@ C {lab_pin.sym} 420 170 0 0 {name=l21 lab=d3}
 C {lab_pin.sym} 380 200 0 0 {name=l22 lab=d2}
 C {lab_pin.sym} 420 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M7 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 580 -200 0 0 {name=l26 lab=d3}
-C {lab_pin.sym} 620 -170 0 0 {name=l27 lab=d4}
-C {lab_pin.sym} 620 -200 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M8 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l29 lab=d4}
-C {lab_pin.sym} 580 200 0 0 {name=l30 lab=d3}
-C {lab_pin.sym} 620 230 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 620 200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M9 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 780 -200 0 0 {name=l34 lab=d4}
-C {lab_pin.sym} 820 -170 0 0 {name=l35 lab=d5}
-C {lab_pin.sym} 820 -200 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M10 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l37 lab=d5}
-C {lab_pin.sym} 780 200 0 0 {name=l38 lab=d4}
-C {lab_pin.sym} 820 230 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 820 200 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M11 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -230 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 980 -200 0 0 {name=l42 lab=d5}
-C {lab_pin.sym} 1020 -170 0 0 {name=l43 lab=d6}
-C {lab_pin.sym} 1020 -200 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M12 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l45 lab=d6}
-C {lab_pin.sym} 980 200 0 0 {name=l46 lab=d5}
-C {lab_pin.sym} 1020 230 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 1020 200 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M13 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 1180 -200 0 0 {name=l50 lab=d6}
-C {lab_pin.sym} 1220 -170 0 0 {name=l51 lab=d7}
-C {lab_pin.sym} 1220 -200 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M14 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l53 lab=d7}
-C {lab_pin.sym} 1180 200 0 0 {name=l54 lab=d6}
-C {lab_pin.sym} 1220 230 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1220 200 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M15 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 1380 -200 0 0 {name=l58 lab=d7}
+C {lab_pin.sym} 1380 -200 0 0 {name=l58 lab=d3}
 C {lab_pin.sym} 1420 -170 0 0 {name=l59 lab=rd_go}
 C {lab_pin.sym} 1420 -200 0 0 {name=l60 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M16 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l61 lab=rd_go}
-C {lab_pin.sym} 1380 200 0 0 {name=l62 lab=d7}
+C {lab_pin.sym} 1380 200 0 0 {name=l62 lab=d3}
 C {lab_pin.sym} 1420 230 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M17 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -179,7 +139,7 @@ C {lab_pin.sym} 2820 170 0 0 {name=l125 lab=n4}
 C {lab_pin.sym} 2780 200 0 0 {name=l126 lab=re_q}
 C {lab_pin.sym} 2820 230 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 2820 200 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=M33 W=2.52 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=M33 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {four predecoder enables, the replica and the precharge gate} 3040 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 -230 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 2980 -200 0 0 {name=l130 lab=rp_b}
@@ -262,7 +222,7 @@ C {lab_pin.sym} 4220 170 0 0 {name=l189 lab=g1}
 C {lab_pin.sym} 4180 200 0 0 {name=l190 lab=pch}
 C {lab_pin.sym} 4220 230 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 4220 200 0 0 {name=l192 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 -200 0 0 {name=M49 W=2.52 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -200 0 0 {name=M49 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 -230 0 0 {name=l193 lab=vdd}
 C {lab_pin.sym} 4380 -200 0 0 {name=l194 lab=g1}
 C {lab_pin.sym} 4420 -170 0 0 {name=l195 lab=g2}
@@ -272,13 +232,13 @@ C {lab_pin.sym} 4420 170 0 0 {name=l197 lab=g2}
 C {lab_pin.sym} 4380 200 0 0 {name=l198 lab=g1}
 C {lab_pin.sym} 4420 230 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 4420 200 0 0 {name=l200 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=M51 W=6.72 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=M51 W=6.72 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {48 precharge gates, the replica's and 80 um of wire} 4640 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4620 -230 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 4580 -200 0 0 {name=l202 lab=g2}
 C {lab_pin.sym} 4620 -170 0 0 {name=l203 lab=pch_b}
 C {lab_pin.sym} 4620 -200 0 0 {name=l204 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 200 0 0 {name=M52 W=3.36 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 200 0 0 {name=M52 W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 170 0 0 {name=l205 lab=pch_b}
 C {lab_pin.sym} 4580 200 0 0 {name=l206 lab=g2}
 C {lab_pin.sym} 4620 230 0 0 {name=l207 lab=vss}

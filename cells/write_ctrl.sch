@@ -7,7 +7,7 @@ E {}
 T {DELAY PAST THE FLOPS} 0 -400 0 0 0.3 0.3 {}
 T {WRITE PULSE} 1000 -400 0 0 0.3 0.3 {}
 T {WZ ENABLE, HELD WHILE ANY WWL IS HIGH} 1600 -400 0 0 0.3 0.3 {}
-T {The pulse starts on ck_late, four long-channel stages after ck, so that the registered address and data have
+T {The pulse starts on ck_late, two long-channel stages after ck, so that the registered address and data have
 settled before the decoder sees it at every corner; it ends on ck itself.} 0 -520 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=ck}
 C {ipin.sym} -300 -60 0 0 {name=p2 lab=we_q}
@@ -31,33 +31,13 @@ C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M3 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=d1}
-C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=d2}
+C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=ck_late}
 C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M4 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 170 0 0 {name=l13 lab=d2}
+C {lab_pin.sym} 220 170 0 0 {name=l13 lab=ck_late}
 C {lab_pin.sym} 180 200 0 0 {name=l14 lab=d1}
 C {lab_pin.sym} 220 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 220 200 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 380 -200 0 0 {name=l18 lab=d2}
-C {lab_pin.sym} 420 -170 0 0 {name=l19 lab=d3}
-C {lab_pin.sym} 420 -200 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l21 lab=d3}
-C {lab_pin.sym} 380 200 0 0 {name=l22 lab=d2}
-C {lab_pin.sym} 420 230 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 420 200 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M7 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 580 -200 0 0 {name=l26 lab=d3}
-C {lab_pin.sym} 620 -170 0 0 {name=l27 lab=ck_late}
-C {lab_pin.sym} 620 -200 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M8 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l29 lab=ck_late}
-C {lab_pin.sym} 580 200 0 0 {name=l30 lab=d3}
-C {lab_pin.sym} 620 230 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 620 200 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 980 -200 0 0 {name=l34 lab=ck}
@@ -121,13 +101,13 @@ C {lab_pin.sym} 2020 170 0 0 {name=l77 lab=wz_en_b}
 C {lab_pin.sym} 1980 200 0 0 {name=l78 lab=wwl_any}
 C {lab_pin.sym} 2020 230 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2020 200 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M21 W=3.36 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M21 W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {16 WZ drivers and 80 um of wire} 2240 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 -230 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 2180 -200 0 0 {name=l82 lab=wz_en_b}
 C {lab_pin.sym} 2220 -170 0 0 {name=l83 lab=wz_en}
 C {lab_pin.sym} 2220 -200 0 0 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M22 W=1.68 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M22 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 0 {name=l85 lab=wz_en}
 C {lab_pin.sym} 2180 200 0 0 {name=l86 lab=wz_en_b}
 C {lab_pin.sym} 2220 230 0 0 {name=l87 lab=vss}
