@@ -26,9 +26,9 @@ build/netlists:
 # GENERATED SOURCES
 # Committed with their scripts; a rebuild must reproduce them exactly.
 generated: spice/array.spice $(STIMULUS)
-	git diff --exit-code -- spice/array.spice $(STIMULUS)
+	git diff --exit-code -- spice/array.spice spice/column.spice $(STIMULUS)
 
-spice/array.spice: spice/make_array.py
+spice/array.spice spice/column.spice &: spice/regular.py
 	$(PYTHON) $<
 
 $(STIMULUS) &: benches/stimulus.py
