@@ -1,4 +1,4 @@
-column slice: bitline differential at sae with aggressor writes, at the trimmed code and at code 4
+column slice: bitline differential at sae with aggressor writes, at the trimmed code, at code 4 and at code 1
 
 .include ../spice/column_wires.spice
 .include ../spice/column.spice
@@ -139,6 +139,7 @@ xck_load_p vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=19.32 l=0.15
 
 * MEASUREMENTS
 * Each read is signed by its expected data, so a positive figure is a differential of the right sign.
+* Each run has measures of its own names, because a failed measure keeps the value of the run before.
 .control
 tran 10p 11n
 let half = v(vdd)[0] / 2
@@ -152,11 +153,21 @@ alterparam code = 4
 reset
 tran 10p 11n
 let half = v(vdd)[0] / 2
-meas tran rbl_1 find v(xcol.rbl) when v(sae)=$&half rise=1
-meas tran rblb_1 find v(xcol.rblb) when v(sae)=$&half rise=1
-meas tran rbl_2 find v(xcol.rbl) when v(sae)=$&half rise=2
-meas tran rblb_2 find v(xcol.rblb) when v(sae)=$&half rise=2
-let dv_mid = 1000 * min(rbl_1 - rblb_1, rblb_2 - rbl_2)
+meas tran mid_rbl_1 find v(xcol.rbl) when v(sae)=$&half rise=1
+meas tran mid_rblb_1 find v(xcol.rblb) when v(sae)=$&half rise=1
+meas tran mid_rbl_2 find v(xcol.rbl) when v(sae)=$&half rise=2
+meas tran mid_rblb_2 find v(xcol.rblb) when v(sae)=$&half rise=2
+let dv_mid = 1000 * min(mid_rbl_1 - mid_rblb_1, mid_rblb_2 - mid_rbl_2)
 echo "dv_mid_mv = $&dv_mid"
+alterparam code = 1
+reset
+tran 10p 11n
+let half = v(vdd)[0] / 2
+meas tran low_rbl_1 find v(xcol.rbl) when v(sae)=$&half rise=1
+meas tran low_rblb_1 find v(xcol.rblb) when v(sae)=$&half rise=1
+meas tran low_rbl_2 find v(xcol.rbl) when v(sae)=$&half rise=2
+meas tran low_rblb_2 find v(xcol.rblb) when v(sae)=$&half rise=2
+let dv_code1 = 1000 * min(low_rbl_1 - low_rblb_1, low_rblb_2 - low_rbl_2)
+echo "dv_code1_mv = $&dv_code1"
 .endc
 .end
