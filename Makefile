@@ -44,8 +44,9 @@ sim: all
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# Four runs at a time: a whole-macro run holds about 4.7 GB, so eight at once exhaust 24 GB.
 signoff: all
-	signoff run $(CONFIG)
+	signoff run -j 4 $(CONFIG)
 
 test: pytest
 	$(MAKE) signoff

@@ -9,13 +9,15 @@ SWDR 16x16 checkerboard and its inverse, a read and a write every cycle, 20 cycl
 .save xdut.pch_b xdut.xarray.wz0 xdut.xarray.wz1 xdut.xarray.wz2 xdut.xarray.wz3 xdut.xarray.wz4 xdut.xarray.wz5 xdut.xarray.wz6 xdut.xarray.wz7 xdut.xarray.wz8 xdut.xarray.wz9 xdut.xarray.wz10 xdut.xarray.wz11 xdut.xarray.wz12 xdut.xarray.wz13 xdut.xarray.wz14 xdut.xarray.wz15
 
 * POWER
-* Whole cycles from the third rise to the nineteenth, vdd and vddwz only.
+* Whole cycles from the third rise to the nineteenth, vdd and vddwz only. The measures sit in the
+* control block, because a .meas line makes the batch run simulate the deck a second time.
 .save vdd#branch vddwz#branch
-.meas tran i_core avg i(vdd) from=11n to=91n
-.meas tran i_wz avg i(vddwz) from=11n to=91n
-.meas tran power_mw param='-(i_core+i_wz)*vdd*1e3'
 .control
 run
+meas tran i_core avg vdd#branch from=11n to=91n
+meas tran i_wz avg vddwz#branch from=11n to=91n
+let power_mw = -(i_core + i_wz) * v(vdd)[0] * 1e3
+echo "power_mw = $&power_mw"
 rusage totiter traniter tranpoints accept rejected time trantime
 set wr_singlescale
 set wr_vecnames
