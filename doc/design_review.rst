@@ -1,0 +1,144 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and
+the specification. Each finding below names the case that fails, how bad it is, what the design does about it, and
+the bench or run that covers it. Findings R1 to R17 come from the first review and S1 to S5 from the second. Where a
+covering bench is not built yet, the finding stays on the open list (signoff/pending) until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The kit's skewed corners were swapped: fs has the slowest NMOS, so the cold write case was never run.
+     - High
+     - Locked corners put fs at 1.62 V, 0 C and sf at 1.62 V, 85 C.
+     - Every row runs all five corners; write at fs.
+   * - R2
+     - A 30 to 50 mV trim step cannot restore 100 mV after the guard step, and the search and model used different
+       pass rules.
+     - High
+     - One pass rule (45 mV at sae) for the search and the model. In the nominal slice sweep code 1 adds 93 mV or
+       more to code 0, and codes 2 to 5 add 150 mV or more each. At ss codes 6 and 7 add nothing, because the
+       second read's differential saturates near 1 V.
+     - slice (bitline_diff); trim sweep recorded by ``make trim``.
+   * - R3
+     - Minimum read devices slew the bitline at 2 to 4 mV/ps, so every corner picks code 1 and the trim is inert.
+     - High
+     - Long read access devices (L = 0.5 um). The replica is a full column of sixteen cells read at once, behind a
+       copy of the last two wordline driver stages. Code 0 gives 34 to 44 mV (nominal slice sweep), below the 45 mV
+       rule at every corner, and every corner picks code 2.
+     - slice and the trim sweep recorded by ``make trim``; trim_guard.
+   * - R4
+     - Minimum NMOS threshold sigma is 55 mV, four times the plan's first figure.
+     - High
+     - Long read devices, N4 and Inv-A sized with mismatch margin, SNM budget with a mean near 170 mV.
+     - snm (40 samples), slice (30 samples), write_mc.
+   * - R5
+     - WZ restored before the far end of WWL falls writes a stored 1 back to 0.
+     - High
+     - WZ enable is held by an OR of the sixteen far-end write wordlines (wwl_or16), so WZ rises only after every
+       WWL is low.
+     - write prints wz_gap_ps over all four patterns at five corners.
+   * - R6
+     - The WZ energy ratio is near 0.2, not 0.05, and any timing gate on vddwz adds to both writes.
+     - Medium
+     - Only the WZ pull-up, pull-down and the per-bit gate are on vddwz; B and the tail node are kept small.
+     - wz_energy at tt.
+   * - R7
+     - WZ couples about 0.3 V into an unshielded read bitline.
+     - High
+     - Supply track between WZ and each bitline (column_wires); WZ falls before pch_b rises because the read
+       pulse starts four stages after the write pulse.
+     - slice with aggressor writes; pattern prints wz_window_gap_ps.
+   * - R8
+     - A March that reads and writes one word in one cycle passes on a model that samples old data.
+     - High
+     - Same-word read and write is outside the specification; the readback checker refuses such a stimulus. The
+       model and sequencer rules are not built yet.
+     - Not built yet (model, sequencer).
+   * - R9
+     - The model's rows could not fail and a trim-bit swap moved nothing.
+     - Medium
+     - Committed trim table, never rewritten in CI; model fit over all eight codes.
+     - Not built yet (model).
+   * - R10
+     - The planted WS/WWL ordering slip does not fail write_1to0.
+     - Medium
+     - write prints ws_lead_ps, held to 50 ps or more by the project's row ws_lead.
+     - Planted fault tests/faults/wwl_from_row_select.patch fails spec:ws_lead.
+   * - R11
+     - The layout fault had no DRC or LVS check to fail.
+     - Medium
+     - The drawn column gets a configuration of kind analog.
+     - Not built yet (drawn column).
+   * - R12
+     - Read access at ss assumed a fast register, and CI time was short of its own rate.
+     - Medium
+     - Registers budgeted at 0.75 ns at ss; whole-macro runs held to 12 cycles (20 at typical). A whole-macro run
+       peaks at about 4.7 GB, over the plan's 2 GB, so signoff runs four at a time; the bound stays on the open list.
+     - pattern at five corners and at ss with code 7 (recorded); CI wall time recorded in the README.
+   * - R13
+     - A minimum N4 cannot write a 0 within 1.5 ns when cold.
+     - High
+     - N4 is the write lever and starts at 0.84 um or more.
+     - write at five corners, worst at fs.
+   * - R14
+     - The detector and sae driver delay let code 0 develop far too much differential.
+     - High
+     - The replica wordline leads RWL by about the detector and driver delay, and sixteen replica cells take RBLR
+       down to the detector's trip point (about 0.7 V) in about 100 ps. Trim loads are switched by transmission
+       gates.
+     - slice and the trim sweep.
+   * - R15
+     - WZ falling beside the bitline that must stay high subtracts up to 320 mV.
+     - High
+     - Aggressor writes of both values and the neighbouring column's WZ in the slice bench; shielding of R7.
+     - slice, signed differential, five corners.
+   * - R16
+     - Benches could miss what their rows claim.
+     - Medium
+     - Access time on every toggling bit on both edges from clk at the pin; settle fails when nothing flips; the
+       smaller SNM lobe; signed differential; power of vdd and vddwz only.
+     - The benches named.
+   * - R17
+     - A read-disabled cycle and a stale address can corrupt state.
+     - High
+     - Replica and sae fire only on a read; the write pulse starts four long-channel stages after clk, past the
+       flops' clock-to-output.
+     - pattern: a cycle with re low; writes to words 5 then 10 and 0 then 15 with the earlier word read back.
+   * - S1
+     - On silicon a code passes as soon as the differential beats that die's own worst offset, so first pass plus one
+       can leave about 90 mV.
+     - High
+     - The differential at code 1, which a die latches when code 0 passes against its own offset, is held to 100 mV
+       under mismatch at every corner by the project's row trim_guard. Codes 2 to 5 add at least 150 mV each.
+     - slice (trim_guard, 30 samples, five corners).
+   * - S2
+     - No bench measured the sense amplifier offset that the 45 mV pass rule rests on.
+     - High
+     - Offset bench with mismatch; the project's row sa_offset holds sigma to 15 mV.
+     - sa_offset (30 samples, five corners).
+   * - S3
+     - The 1-to-0 write was never simulated with mismatch; a weak cell may not flip before the tail returns.
+     - High
+     - Mismatch run of the 1-to-0 write at 45 % duty at fs and ss; the project's row write_1to0_mismatch holds the
+       mean plus three sigma to 1.5 ns, and a sample that never flips gives no value.
+     - write_mc (30 samples at fs and ss).
+   * - S4
+     - A write decoder that selects two rows passes every transistor bench.
+     - High
+     - Both decoders stepped through all 16 addresses; the project's row decoder_rows allows no wrong pulse, and
+       decoder_ws_lead holds the WS lead over every row.
+     - decoder, five corners.
+   * - S5
+     - Macro pin timing is undefined, so the sequencer's flow can leave rdata unconstrained.
+     - Medium
+     - Setup and hold at the pins and the flow's constraints come with the sequencer.
+     - Not built yet (sequencer flow, pin timing).
