@@ -128,7 +128,7 @@ over the eight codes at each corner, which writes `trim/codes.spice`; outside CI
 what it uses and calls `make test`.
 
 The CI run on a clean clone (`.ci/run`, empty HOME, 8 cores) took 47 minutes of wall time on 2026-12-24 and ended
-SIGNOFF OPEN, with only the rows of stages 2 and 3 open. signoff runs on four cores because each whole-macro run
+SIGNOFF OPEN, with only the model, sequencer and flow rows open. signoff runs on four cores because each whole-macro run
 holds about 4.7 GB, which is over the plan's bound of 2 GB (on the open list). The first whole-macro run (pattern,
 12 cycles at tt) took 6,355 time points, 530 a cycle, and 22 minutes of CPU at a 10 ps step limit. With the 50 ps
 limit the benches use now, a cycle takes about 126 time points, and the 20-cycle checkerboard took 803 s of CPU
