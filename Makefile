@@ -11,14 +11,16 @@ STIMULUS := benches/pattern_stimulus.spice benches/checkerboard_stimulus.spice b
 all: netlists generated
 
 # NETLISTS
-# One xschem at a time: runs that start together can cut a netlist short.
+# One xschem at a time: runs that start together can cut a netlist short. xschem runs in cells/ so that
+# it finds the project's own symbols there.
 .NOTPARALLEL: netlists
 netlists: $(NETLISTS)
 
 build/netlists/%.spice: cells/%.sch | build/netlists
 	@mkdir -p $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlists -N $*.spice $<
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/netlists -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol was not found"; rm -f $@; exit 1; }
 
 build/netlists:
 	mkdir -p $@

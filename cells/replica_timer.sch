@@ -52,777 +52,13 @@ T {far half of the row wire} 1640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -30 0 0 {name=l53 lab=rwl}
 C {lab_pin.sym} 1600 30 0 0 {name=l54 lab=vss}
 T {REPLICA CELLS} 0 440 0 0 0.3 0.3 {}
-T {A full column of sixteen cells with the array's devices, each with A tied to vdd, so that RBLR falls through N6, N2 and N3
-as a stored 1 is read. All sixteen are read at once, so RBLR falls sixteen times faster than a bitline and the detector's
-low trip point costs little. They also load the replica wordline as sixteen cells load RWL.} 0 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MC1P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 40 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 570 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l64 lab=b1}
-C {lab_pin.sym} 20 630 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 20 600 0 0 {name=l66 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MC1N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 240 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 570 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 180 600 0 0 {name=l68 lab=b1}
-C {lab_pin.sym} 220 630 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 220 600 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MC1P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 440 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 570 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 380 600 0 0 {name=l72 lab=vdd}
-C {lab_pin.sym} 420 630 0 0 {name=l73 lab=b1}
-C {lab_pin.sym} 420 600 0 0 {name=l74 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MC1N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 640 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 570 0 0 {name=l75 lab=b1}
-C {lab_pin.sym} 580 600 0 0 {name=l76 lab=vdd}
-C {lab_pin.sym} 620 630 0 0 {name=l77 lab=tail1}
-C {lab_pin.sym} 620 600 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MC1N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 840 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 570 0 0 {name=l79 lab=tail1}
-C {lab_pin.sym} 780 600 0 0 {name=l80 lab=vdd}
-C {lab_pin.sym} 820 630 0 0 {name=l81 lab=vss}
-C {lab_pin.sym} 820 600 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MC1N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 1040 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 570 0 0 {name=l83 lab=b1}
-C {lab_pin.sym} 980 600 0 0 {name=l84 lab=vss}
-C {lab_pin.sym} 1020 630 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 1020 600 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MC1N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 1240 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 570 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 1180 600 0 0 {name=l88 lab=rwl}
-C {lab_pin.sym} 1220 630 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 1220 600 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MC1N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 1440 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 570 0 0 {name=l91 lab=rblr}
-C {lab_pin.sym} 1380 600 0 0 {name=l92 lab=rwl}
-C {lab_pin.sym} 1420 630 0 0 {name=l93 lab=b1}
-C {lab_pin.sym} 1420 600 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MC2P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 40 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 770 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} -20 800 0 0 {name=l96 lab=b2}
-C {lab_pin.sym} 20 830 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 20 800 0 0 {name=l98 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MC2N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 240 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 770 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 180 800 0 0 {name=l100 lab=b2}
-C {lab_pin.sym} 220 830 0 0 {name=l101 lab=vss}
-C {lab_pin.sym} 220 800 0 0 {name=l102 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MC2P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 440 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 770 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 380 800 0 0 {name=l104 lab=vdd}
-C {lab_pin.sym} 420 830 0 0 {name=l105 lab=b2}
-C {lab_pin.sym} 420 800 0 0 {name=l106 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MC2N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 640 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 770 0 0 {name=l107 lab=b2}
-C {lab_pin.sym} 580 800 0 0 {name=l108 lab=vdd}
-C {lab_pin.sym} 620 830 0 0 {name=l109 lab=tail2}
-C {lab_pin.sym} 620 800 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MC2N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 840 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 770 0 0 {name=l111 lab=tail2}
-C {lab_pin.sym} 780 800 0 0 {name=l112 lab=vdd}
-C {lab_pin.sym} 820 830 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 820 800 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MC2N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 1040 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 770 0 0 {name=l115 lab=b2}
-C {lab_pin.sym} 980 800 0 0 {name=l116 lab=vss}
-C {lab_pin.sym} 1020 830 0 0 {name=l117 lab=vdd}
-C {lab_pin.sym} 1020 800 0 0 {name=l118 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MC2N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 1240 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 770 0 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 1180 800 0 0 {name=l120 lab=rwl}
-C {lab_pin.sym} 1220 830 0 0 {name=l121 lab=vdd}
-C {lab_pin.sym} 1220 800 0 0 {name=l122 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MC2N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 1440 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 770 0 0 {name=l123 lab=rblr}
-C {lab_pin.sym} 1380 800 0 0 {name=l124 lab=rwl}
-C {lab_pin.sym} 1420 830 0 0 {name=l125 lab=b2}
-C {lab_pin.sym} 1420 800 0 0 {name=l126 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MC3P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 40 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 970 0 0 {name=l127 lab=vdd}
-C {lab_pin.sym} -20 1000 0 0 {name=l128 lab=b3}
-C {lab_pin.sym} 20 1030 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 20 1000 0 0 {name=l130 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MC3N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 240 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 970 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 180 1000 0 0 {name=l132 lab=b3}
-C {lab_pin.sym} 220 1030 0 0 {name=l133 lab=vss}
-C {lab_pin.sym} 220 1000 0 0 {name=l134 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MC3P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 440 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 970 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 380 1000 0 0 {name=l136 lab=vdd}
-C {lab_pin.sym} 420 1030 0 0 {name=l137 lab=b3}
-C {lab_pin.sym} 420 1000 0 0 {name=l138 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MC3N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 640 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 970 0 0 {name=l139 lab=b3}
-C {lab_pin.sym} 580 1000 0 0 {name=l140 lab=vdd}
-C {lab_pin.sym} 620 1030 0 0 {name=l141 lab=tail3}
-C {lab_pin.sym} 620 1000 0 0 {name=l142 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MC3N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 840 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 970 0 0 {name=l143 lab=tail3}
-C {lab_pin.sym} 780 1000 0 0 {name=l144 lab=vdd}
-C {lab_pin.sym} 820 1030 0 0 {name=l145 lab=vss}
-C {lab_pin.sym} 820 1000 0 0 {name=l146 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MC3N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 1040 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 970 0 0 {name=l147 lab=b3}
-C {lab_pin.sym} 980 1000 0 0 {name=l148 lab=vss}
-C {lab_pin.sym} 1020 1030 0 0 {name=l149 lab=vdd}
-C {lab_pin.sym} 1020 1000 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MC3N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 1240 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 970 0 0 {name=l151 lab=vdd}
-C {lab_pin.sym} 1180 1000 0 0 {name=l152 lab=rwl}
-C {lab_pin.sym} 1220 1030 0 0 {name=l153 lab=vdd}
-C {lab_pin.sym} 1220 1000 0 0 {name=l154 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MC3N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 1440 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 970 0 0 {name=l155 lab=rblr}
-C {lab_pin.sym} 1380 1000 0 0 {name=l156 lab=rwl}
-C {lab_pin.sym} 1420 1030 0 0 {name=l157 lab=b3}
-C {lab_pin.sym} 1420 1000 0 0 {name=l158 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MC4P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 40 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1170 0 0 {name=l159 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l160 lab=b4}
-C {lab_pin.sym} 20 1230 0 0 {name=l161 lab=vdd}
-C {lab_pin.sym} 20 1200 0 0 {name=l162 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MC4N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 240 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 1170 0 0 {name=l163 lab=vdd}
-C {lab_pin.sym} 180 1200 0 0 {name=l164 lab=b4}
-C {lab_pin.sym} 220 1230 0 0 {name=l165 lab=vss}
-C {lab_pin.sym} 220 1200 0 0 {name=l166 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MC4P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 440 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1170 0 0 {name=l167 lab=vdd}
-C {lab_pin.sym} 380 1200 0 0 {name=l168 lab=vdd}
-C {lab_pin.sym} 420 1230 0 0 {name=l169 lab=b4}
-C {lab_pin.sym} 420 1200 0 0 {name=l170 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MC4N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 640 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1170 0 0 {name=l171 lab=b4}
-C {lab_pin.sym} 580 1200 0 0 {name=l172 lab=vdd}
-C {lab_pin.sym} 620 1230 0 0 {name=l173 lab=tail4}
-C {lab_pin.sym} 620 1200 0 0 {name=l174 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MC4N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 840 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 1170 0 0 {name=l175 lab=tail4}
-C {lab_pin.sym} 780 1200 0 0 {name=l176 lab=vdd}
-C {lab_pin.sym} 820 1230 0 0 {name=l177 lab=vss}
-C {lab_pin.sym} 820 1200 0 0 {name=l178 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MC4N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 1040 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 1170 0 0 {name=l179 lab=b4}
-C {lab_pin.sym} 980 1200 0 0 {name=l180 lab=vss}
-C {lab_pin.sym} 1020 1230 0 0 {name=l181 lab=vdd}
-C {lab_pin.sym} 1020 1200 0 0 {name=l182 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MC4N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 1240 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1170 0 0 {name=l183 lab=vdd}
-C {lab_pin.sym} 1180 1200 0 0 {name=l184 lab=rwl}
-C {lab_pin.sym} 1220 1230 0 0 {name=l185 lab=vdd}
-C {lab_pin.sym} 1220 1200 0 0 {name=l186 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MC4N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 1440 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 1170 0 0 {name=l187 lab=rblr}
-C {lab_pin.sym} 1380 1200 0 0 {name=l188 lab=rwl}
-C {lab_pin.sym} 1420 1230 0 0 {name=l189 lab=b4}
-C {lab_pin.sym} 1420 1200 0 0 {name=l190 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MC5P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 2040 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 570 0 0 {name=l1001 lab=vdd}
-C {lab_pin.sym} 1980 600 0 0 {name=l1002 lab=b5}
-C {lab_pin.sym} 2020 630 0 0 {name=l1003 lab=vdd}
-C {lab_pin.sym} 2020 600 0 0 {name=l1004 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=MC5N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 2240 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2220 570 0 0 {name=l1005 lab=vdd}
-C {lab_pin.sym} 2180 600 0 0 {name=l1006 lab=b5}
-C {lab_pin.sym} 2220 630 0 0 {name=l1007 lab=vss}
-C {lab_pin.sym} 2220 600 0 0 {name=l1008 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MC5P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 2440 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 570 0 0 {name=l1009 lab=vdd}
-C {lab_pin.sym} 2380 600 0 0 {name=l1010 lab=vdd}
-C {lab_pin.sym} 2420 630 0 0 {name=l1011 lab=b5}
-C {lab_pin.sym} 2420 600 0 0 {name=l1012 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 600 0 0 {name=MC5N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 2640 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2620 570 0 0 {name=l1013 lab=b5}
-C {lab_pin.sym} 2580 600 0 0 {name=l1014 lab=vdd}
-C {lab_pin.sym} 2620 630 0 0 {name=l1015 lab=tail5}
-C {lab_pin.sym} 2620 600 0 0 {name=l1016 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MC5N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 2840 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 570 0 0 {name=l1017 lab=tail5}
-C {lab_pin.sym} 2780 600 0 0 {name=l1018 lab=vdd}
-C {lab_pin.sym} 2820 630 0 0 {name=l1019 lab=vss}
-C {lab_pin.sym} 2820 600 0 0 {name=l1020 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MC5N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 3040 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3020 570 0 0 {name=l1021 lab=b5}
-C {lab_pin.sym} 2980 600 0 0 {name=l1022 lab=vss}
-C {lab_pin.sym} 3020 630 0 0 {name=l1023 lab=vdd}
-C {lab_pin.sym} 3020 600 0 0 {name=l1024 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=MC5N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 3240 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3220 570 0 0 {name=l1025 lab=vdd}
-C {lab_pin.sym} 3180 600 0 0 {name=l1026 lab=rwl}
-C {lab_pin.sym} 3220 630 0 0 {name=l1027 lab=vdd}
-C {lab_pin.sym} 3220 600 0 0 {name=l1028 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 600 0 0 {name=MC5N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 3440 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3420 570 0 0 {name=l1029 lab=rblr}
-C {lab_pin.sym} 3380 600 0 0 {name=l1030 lab=rwl}
-C {lab_pin.sym} 3420 630 0 0 {name=l1031 lab=b5}
-C {lab_pin.sym} 3420 600 0 0 {name=l1032 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MC6P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 2040 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 770 0 0 {name=l1033 lab=vdd}
-C {lab_pin.sym} 1980 800 0 0 {name=l1034 lab=b6}
-C {lab_pin.sym} 2020 830 0 0 {name=l1035 lab=vdd}
-C {lab_pin.sym} 2020 800 0 0 {name=l1036 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=MC6N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 2240 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2220 770 0 0 {name=l1037 lab=vdd}
-C {lab_pin.sym} 2180 800 0 0 {name=l1038 lab=b6}
-C {lab_pin.sym} 2220 830 0 0 {name=l1039 lab=vss}
-C {lab_pin.sym} 2220 800 0 0 {name=l1040 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MC6P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 2440 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 770 0 0 {name=l1041 lab=vdd}
-C {lab_pin.sym} 2380 800 0 0 {name=l1042 lab=vdd}
-C {lab_pin.sym} 2420 830 0 0 {name=l1043 lab=b6}
-C {lab_pin.sym} 2420 800 0 0 {name=l1044 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 800 0 0 {name=MC6N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 2640 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2620 770 0 0 {name=l1045 lab=b6}
-C {lab_pin.sym} 2580 800 0 0 {name=l1046 lab=vdd}
-C {lab_pin.sym} 2620 830 0 0 {name=l1047 lab=tail6}
-C {lab_pin.sym} 2620 800 0 0 {name=l1048 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MC6N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 2840 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 770 0 0 {name=l1049 lab=tail6}
-C {lab_pin.sym} 2780 800 0 0 {name=l1050 lab=vdd}
-C {lab_pin.sym} 2820 830 0 0 {name=l1051 lab=vss}
-C {lab_pin.sym} 2820 800 0 0 {name=l1052 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 800 0 0 {name=MC6N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 3040 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3020 770 0 0 {name=l1053 lab=b6}
-C {lab_pin.sym} 2980 800 0 0 {name=l1054 lab=vss}
-C {lab_pin.sym} 3020 830 0 0 {name=l1055 lab=vdd}
-C {lab_pin.sym} 3020 800 0 0 {name=l1056 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 800 0 0 {name=MC6N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 3240 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3220 770 0 0 {name=l1057 lab=vdd}
-C {lab_pin.sym} 3180 800 0 0 {name=l1058 lab=rwl}
-C {lab_pin.sym} 3220 830 0 0 {name=l1059 lab=vdd}
-C {lab_pin.sym} 3220 800 0 0 {name=l1060 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 800 0 0 {name=MC6N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 3440 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3420 770 0 0 {name=l1061 lab=rblr}
-C {lab_pin.sym} 3380 800 0 0 {name=l1062 lab=rwl}
-C {lab_pin.sym} 3420 830 0 0 {name=l1063 lab=b6}
-C {lab_pin.sym} 3420 800 0 0 {name=l1064 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1000 0 0 {name=MC7P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 2040 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 970 0 0 {name=l1065 lab=vdd}
-C {lab_pin.sym} 1980 1000 0 0 {name=l1066 lab=b7}
-C {lab_pin.sym} 2020 1030 0 0 {name=l1067 lab=vdd}
-C {lab_pin.sym} 2020 1000 0 0 {name=l1068 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1000 0 0 {name=MC7N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 2240 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2220 970 0 0 {name=l1069 lab=vdd}
-C {lab_pin.sym} 2180 1000 0 0 {name=l1070 lab=b7}
-C {lab_pin.sym} 2220 1030 0 0 {name=l1071 lab=vss}
-C {lab_pin.sym} 2220 1000 0 0 {name=l1072 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=MC7P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 2440 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 970 0 0 {name=l1073 lab=vdd}
-C {lab_pin.sym} 2380 1000 0 0 {name=l1074 lab=vdd}
-C {lab_pin.sym} 2420 1030 0 0 {name=l1075 lab=b7}
-C {lab_pin.sym} 2420 1000 0 0 {name=l1076 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1000 0 0 {name=MC7N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 2640 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2620 970 0 0 {name=l1077 lab=b7}
-C {lab_pin.sym} 2580 1000 0 0 {name=l1078 lab=vdd}
-C {lab_pin.sym} 2620 1030 0 0 {name=l1079 lab=tail7}
-C {lab_pin.sym} 2620 1000 0 0 {name=l1080 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1000 0 0 {name=MC7N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 2840 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 970 0 0 {name=l1081 lab=tail7}
-C {lab_pin.sym} 2780 1000 0 0 {name=l1082 lab=vdd}
-C {lab_pin.sym} 2820 1030 0 0 {name=l1083 lab=vss}
-C {lab_pin.sym} 2820 1000 0 0 {name=l1084 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1000 0 0 {name=MC7N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 3040 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3020 970 0 0 {name=l1085 lab=b7}
-C {lab_pin.sym} 2980 1000 0 0 {name=l1086 lab=vss}
-C {lab_pin.sym} 3020 1030 0 0 {name=l1087 lab=vdd}
-C {lab_pin.sym} 3020 1000 0 0 {name=l1088 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1000 0 0 {name=MC7N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 3240 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3220 970 0 0 {name=l1089 lab=vdd}
-C {lab_pin.sym} 3180 1000 0 0 {name=l1090 lab=rwl}
-C {lab_pin.sym} 3220 1030 0 0 {name=l1091 lab=vdd}
-C {lab_pin.sym} 3220 1000 0 0 {name=l1092 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 1000 0 0 {name=MC7N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 3440 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3420 970 0 0 {name=l1093 lab=rblr}
-C {lab_pin.sym} 3380 1000 0 0 {name=l1094 lab=rwl}
-C {lab_pin.sym} 3420 1030 0 0 {name=l1095 lab=b7}
-C {lab_pin.sym} 3420 1000 0 0 {name=l1096 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MC8P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 2040 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 1170 0 0 {name=l1097 lab=vdd}
-C {lab_pin.sym} 1980 1200 0 0 {name=l1098 lab=b8}
-C {lab_pin.sym} 2020 1230 0 0 {name=l1099 lab=vdd}
-C {lab_pin.sym} 2020 1200 0 0 {name=l1100 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=MC8N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 2240 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2220 1170 0 0 {name=l1101 lab=vdd}
-C {lab_pin.sym} 2180 1200 0 0 {name=l1102 lab=b8}
-C {lab_pin.sym} 2220 1230 0 0 {name=l1103 lab=vss}
-C {lab_pin.sym} 2220 1200 0 0 {name=l1104 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MC8P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 2440 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 1170 0 0 {name=l1105 lab=vdd}
-C {lab_pin.sym} 2380 1200 0 0 {name=l1106 lab=vdd}
-C {lab_pin.sym} 2420 1230 0 0 {name=l1107 lab=b8}
-C {lab_pin.sym} 2420 1200 0 0 {name=l1108 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1200 0 0 {name=MC8N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 2640 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2620 1170 0 0 {name=l1109 lab=b8}
-C {lab_pin.sym} 2580 1200 0 0 {name=l1110 lab=vdd}
-C {lab_pin.sym} 2620 1230 0 0 {name=l1111 lab=tail8}
-C {lab_pin.sym} 2620 1200 0 0 {name=l1112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MC8N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 2840 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 1170 0 0 {name=l1113 lab=tail8}
-C {lab_pin.sym} 2780 1200 0 0 {name=l1114 lab=vdd}
-C {lab_pin.sym} 2820 1230 0 0 {name=l1115 lab=vss}
-C {lab_pin.sym} 2820 1200 0 0 {name=l1116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=MC8N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 3040 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3020 1170 0 0 {name=l1117 lab=b8}
-C {lab_pin.sym} 2980 1200 0 0 {name=l1118 lab=vss}
-C {lab_pin.sym} 3020 1230 0 0 {name=l1119 lab=vdd}
-C {lab_pin.sym} 3020 1200 0 0 {name=l1120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1200 0 0 {name=MC8N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 3240 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3220 1170 0 0 {name=l1121 lab=vdd}
-C {lab_pin.sym} 3180 1200 0 0 {name=l1122 lab=rwl}
-C {lab_pin.sym} 3220 1230 0 0 {name=l1123 lab=vdd}
-C {lab_pin.sym} 3220 1200 0 0 {name=l1124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 1200 0 0 {name=MC8N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 3440 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3420 1170 0 0 {name=l1125 lab=rblr}
-C {lab_pin.sym} 3380 1200 0 0 {name=l1126 lab=rwl}
-C {lab_pin.sym} 3420 1230 0 0 {name=l1127 lab=b8}
-C {lab_pin.sym} 3420 1200 0 0 {name=l1128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1400 0 0 {name=MC9P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 2040 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 1370 0 0 {name=l1129 lab=vdd}
-C {lab_pin.sym} 1980 1400 0 0 {name=l1130 lab=b9}
-C {lab_pin.sym} 2020 1430 0 0 {name=l1131 lab=vdd}
-C {lab_pin.sym} 2020 1400 0 0 {name=l1132 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=MC9N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 2240 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2220 1370 0 0 {name=l1133 lab=vdd}
-C {lab_pin.sym} 2180 1400 0 0 {name=l1134 lab=b9}
-C {lab_pin.sym} 2220 1430 0 0 {name=l1135 lab=vss}
-C {lab_pin.sym} 2220 1400 0 0 {name=l1136 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1400 0 0 {name=MC9P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 2440 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 1370 0 0 {name=l1137 lab=vdd}
-C {lab_pin.sym} 2380 1400 0 0 {name=l1138 lab=vdd}
-C {lab_pin.sym} 2420 1430 0 0 {name=l1139 lab=b9}
-C {lab_pin.sym} 2420 1400 0 0 {name=l1140 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1400 0 0 {name=MC9N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 2640 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2620 1370 0 0 {name=l1141 lab=b9}
-C {lab_pin.sym} 2580 1400 0 0 {name=l1142 lab=vdd}
-C {lab_pin.sym} 2620 1430 0 0 {name=l1143 lab=tail9}
-C {lab_pin.sym} 2620 1400 0 0 {name=l1144 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1400 0 0 {name=MC9N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 2840 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 1370 0 0 {name=l1145 lab=tail9}
-C {lab_pin.sym} 2780 1400 0 0 {name=l1146 lab=vdd}
-C {lab_pin.sym} 2820 1430 0 0 {name=l1147 lab=vss}
-C {lab_pin.sym} 2820 1400 0 0 {name=l1148 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1400 0 0 {name=MC9N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 3040 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3020 1370 0 0 {name=l1149 lab=b9}
-C {lab_pin.sym} 2980 1400 0 0 {name=l1150 lab=vss}
-C {lab_pin.sym} 3020 1430 0 0 {name=l1151 lab=vdd}
-C {lab_pin.sym} 3020 1400 0 0 {name=l1152 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1400 0 0 {name=MC9N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 3240 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3220 1370 0 0 {name=l1153 lab=vdd}
-C {lab_pin.sym} 3180 1400 0 0 {name=l1154 lab=rwl}
-C {lab_pin.sym} 3220 1430 0 0 {name=l1155 lab=vdd}
-C {lab_pin.sym} 3220 1400 0 0 {name=l1156 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 1400 0 0 {name=MC9N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 3440 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3420 1370 0 0 {name=l1157 lab=rblr}
-C {lab_pin.sym} 3380 1400 0 0 {name=l1158 lab=rwl}
-C {lab_pin.sym} 3420 1430 0 0 {name=l1159 lab=b9}
-C {lab_pin.sym} 3420 1400 0 0 {name=l1160 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MC10P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 2040 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 1570 0 0 {name=l1161 lab=vdd}
-C {lab_pin.sym} 1980 1600 0 0 {name=l1162 lab=b10}
-C {lab_pin.sym} 2020 1630 0 0 {name=l1163 lab=vdd}
-C {lab_pin.sym} 2020 1600 0 0 {name=l1164 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1600 0 0 {name=MC10N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 2240 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2220 1570 0 0 {name=l1165 lab=vdd}
-C {lab_pin.sym} 2180 1600 0 0 {name=l1166 lab=b10}
-C {lab_pin.sym} 2220 1630 0 0 {name=l1167 lab=vss}
-C {lab_pin.sym} 2220 1600 0 0 {name=l1168 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=MC10P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 2440 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 1570 0 0 {name=l1169 lab=vdd}
-C {lab_pin.sym} 2380 1600 0 0 {name=l1170 lab=vdd}
-C {lab_pin.sym} 2420 1630 0 0 {name=l1171 lab=b10}
-C {lab_pin.sym} 2420 1600 0 0 {name=l1172 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1600 0 0 {name=MC10N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 2640 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2620 1570 0 0 {name=l1173 lab=b10}
-C {lab_pin.sym} 2580 1600 0 0 {name=l1174 lab=vdd}
-C {lab_pin.sym} 2620 1630 0 0 {name=l1175 lab=tail10}
-C {lab_pin.sym} 2620 1600 0 0 {name=l1176 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1600 0 0 {name=MC10N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 2840 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 1570 0 0 {name=l1177 lab=tail10}
-C {lab_pin.sym} 2780 1600 0 0 {name=l1178 lab=vdd}
-C {lab_pin.sym} 2820 1630 0 0 {name=l1179 lab=vss}
-C {lab_pin.sym} 2820 1600 0 0 {name=l1180 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1600 0 0 {name=MC10N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 3040 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3020 1570 0 0 {name=l1181 lab=b10}
-C {lab_pin.sym} 2980 1600 0 0 {name=l1182 lab=vss}
-C {lab_pin.sym} 3020 1630 0 0 {name=l1183 lab=vdd}
-C {lab_pin.sym} 3020 1600 0 0 {name=l1184 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1600 0 0 {name=MC10N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 3240 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3220 1570 0 0 {name=l1185 lab=vdd}
-C {lab_pin.sym} 3180 1600 0 0 {name=l1186 lab=rwl}
-C {lab_pin.sym} 3220 1630 0 0 {name=l1187 lab=vdd}
-C {lab_pin.sym} 3220 1600 0 0 {name=l1188 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 1600 0 0 {name=MC10N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 3440 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3420 1570 0 0 {name=l1189 lab=rblr}
-C {lab_pin.sym} 3380 1600 0 0 {name=l1190 lab=rwl}
-C {lab_pin.sym} 3420 1630 0 0 {name=l1191 lab=b10}
-C {lab_pin.sym} 3420 1600 0 0 {name=l1192 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 600 0 0 {name=MC11P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 3840 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3820 570 0 0 {name=l1193 lab=vdd}
-C {lab_pin.sym} 3780 600 0 0 {name=l1194 lab=b11}
-C {lab_pin.sym} 3820 630 0 0 {name=l1195 lab=vdd}
-C {lab_pin.sym} 3820 600 0 0 {name=l1196 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 600 0 0 {name=MC11N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 4040 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4020 570 0 0 {name=l1197 lab=vdd}
-C {lab_pin.sym} 3980 600 0 0 {name=l1198 lab=b11}
-C {lab_pin.sym} 4020 630 0 0 {name=l1199 lab=vss}
-C {lab_pin.sym} 4020 600 0 0 {name=l1200 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 600 0 0 {name=MC11P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 4240 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4220 570 0 0 {name=l1201 lab=vdd}
-C {lab_pin.sym} 4180 600 0 0 {name=l1202 lab=vdd}
-C {lab_pin.sym} 4220 630 0 0 {name=l1203 lab=b11}
-C {lab_pin.sym} 4220 600 0 0 {name=l1204 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 600 0 0 {name=MC11N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 4440 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4420 570 0 0 {name=l1205 lab=b11}
-C {lab_pin.sym} 4380 600 0 0 {name=l1206 lab=vdd}
-C {lab_pin.sym} 4420 630 0 0 {name=l1207 lab=tail11}
-C {lab_pin.sym} 4420 600 0 0 {name=l1208 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 600 0 0 {name=MC11N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 4640 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4620 570 0 0 {name=l1209 lab=tail11}
-C {lab_pin.sym} 4580 600 0 0 {name=l1210 lab=vdd}
-C {lab_pin.sym} 4620 630 0 0 {name=l1211 lab=vss}
-C {lab_pin.sym} 4620 600 0 0 {name=l1212 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 600 0 0 {name=MC11N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 4840 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4820 570 0 0 {name=l1213 lab=b11}
-C {lab_pin.sym} 4780 600 0 0 {name=l1214 lab=vss}
-C {lab_pin.sym} 4820 630 0 0 {name=l1215 lab=vdd}
-C {lab_pin.sym} 4820 600 0 0 {name=l1216 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 600 0 0 {name=MC11N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 5040 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5020 570 0 0 {name=l1217 lab=vdd}
-C {lab_pin.sym} 4980 600 0 0 {name=l1218 lab=rwl}
-C {lab_pin.sym} 5020 630 0 0 {name=l1219 lab=vdd}
-C {lab_pin.sym} 5020 600 0 0 {name=l1220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 600 0 0 {name=MC11N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 5240 540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5220 570 0 0 {name=l1221 lab=rblr}
-C {lab_pin.sym} 5180 600 0 0 {name=l1222 lab=rwl}
-C {lab_pin.sym} 5220 630 0 0 {name=l1223 lab=b11}
-C {lab_pin.sym} 5220 600 0 0 {name=l1224 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 800 0 0 {name=MC12P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 3840 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3820 770 0 0 {name=l1225 lab=vdd}
-C {lab_pin.sym} 3780 800 0 0 {name=l1226 lab=b12}
-C {lab_pin.sym} 3820 830 0 0 {name=l1227 lab=vdd}
-C {lab_pin.sym} 3820 800 0 0 {name=l1228 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 800 0 0 {name=MC12N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 4040 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4020 770 0 0 {name=l1229 lab=vdd}
-C {lab_pin.sym} 3980 800 0 0 {name=l1230 lab=b12}
-C {lab_pin.sym} 4020 830 0 0 {name=l1231 lab=vss}
-C {lab_pin.sym} 4020 800 0 0 {name=l1232 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 800 0 0 {name=MC12P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 4240 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4220 770 0 0 {name=l1233 lab=vdd}
-C {lab_pin.sym} 4180 800 0 0 {name=l1234 lab=vdd}
-C {lab_pin.sym} 4220 830 0 0 {name=l1235 lab=b12}
-C {lab_pin.sym} 4220 800 0 0 {name=l1236 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 800 0 0 {name=MC12N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 4440 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4420 770 0 0 {name=l1237 lab=b12}
-C {lab_pin.sym} 4380 800 0 0 {name=l1238 lab=vdd}
-C {lab_pin.sym} 4420 830 0 0 {name=l1239 lab=tail12}
-C {lab_pin.sym} 4420 800 0 0 {name=l1240 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 800 0 0 {name=MC12N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 4640 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4620 770 0 0 {name=l1241 lab=tail12}
-C {lab_pin.sym} 4580 800 0 0 {name=l1242 lab=vdd}
-C {lab_pin.sym} 4620 830 0 0 {name=l1243 lab=vss}
-C {lab_pin.sym} 4620 800 0 0 {name=l1244 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 800 0 0 {name=MC12N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 4840 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4820 770 0 0 {name=l1245 lab=b12}
-C {lab_pin.sym} 4780 800 0 0 {name=l1246 lab=vss}
-C {lab_pin.sym} 4820 830 0 0 {name=l1247 lab=vdd}
-C {lab_pin.sym} 4820 800 0 0 {name=l1248 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 800 0 0 {name=MC12N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 5040 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5020 770 0 0 {name=l1249 lab=vdd}
-C {lab_pin.sym} 4980 800 0 0 {name=l1250 lab=rwl}
-C {lab_pin.sym} 5020 830 0 0 {name=l1251 lab=vdd}
-C {lab_pin.sym} 5020 800 0 0 {name=l1252 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 800 0 0 {name=MC12N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 5240 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5220 770 0 0 {name=l1253 lab=rblr}
-C {lab_pin.sym} 5180 800 0 0 {name=l1254 lab=rwl}
-C {lab_pin.sym} 5220 830 0 0 {name=l1255 lab=b12}
-C {lab_pin.sym} 5220 800 0 0 {name=l1256 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 1000 0 0 {name=MC13P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 3840 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3820 970 0 0 {name=l1257 lab=vdd}
-C {lab_pin.sym} 3780 1000 0 0 {name=l1258 lab=b13}
-C {lab_pin.sym} 3820 1030 0 0 {name=l1259 lab=vdd}
-C {lab_pin.sym} 3820 1000 0 0 {name=l1260 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1000 0 0 {name=MC13N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 4040 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4020 970 0 0 {name=l1261 lab=vdd}
-C {lab_pin.sym} 3980 1000 0 0 {name=l1262 lab=b13}
-C {lab_pin.sym} 4020 1030 0 0 {name=l1263 lab=vss}
-C {lab_pin.sym} 4020 1000 0 0 {name=l1264 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1000 0 0 {name=MC13P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 4240 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4220 970 0 0 {name=l1265 lab=vdd}
-C {lab_pin.sym} 4180 1000 0 0 {name=l1266 lab=vdd}
-C {lab_pin.sym} 4220 1030 0 0 {name=l1267 lab=b13}
-C {lab_pin.sym} 4220 1000 0 0 {name=l1268 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1000 0 0 {name=MC13N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 4440 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4420 970 0 0 {name=l1269 lab=b13}
-C {lab_pin.sym} 4380 1000 0 0 {name=l1270 lab=vdd}
-C {lab_pin.sym} 4420 1030 0 0 {name=l1271 lab=tail13}
-C {lab_pin.sym} 4420 1000 0 0 {name=l1272 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 1000 0 0 {name=MC13N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 4640 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4620 970 0 0 {name=l1273 lab=tail13}
-C {lab_pin.sym} 4580 1000 0 0 {name=l1274 lab=vdd}
-C {lab_pin.sym} 4620 1030 0 0 {name=l1275 lab=vss}
-C {lab_pin.sym} 4620 1000 0 0 {name=l1276 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 1000 0 0 {name=MC13N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 4840 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4820 970 0 0 {name=l1277 lab=b13}
-C {lab_pin.sym} 4780 1000 0 0 {name=l1278 lab=vss}
-C {lab_pin.sym} 4820 1030 0 0 {name=l1279 lab=vdd}
-C {lab_pin.sym} 4820 1000 0 0 {name=l1280 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 1000 0 0 {name=MC13N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 5040 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5020 970 0 0 {name=l1281 lab=vdd}
-C {lab_pin.sym} 4980 1000 0 0 {name=l1282 lab=rwl}
-C {lab_pin.sym} 5020 1030 0 0 {name=l1283 lab=vdd}
-C {lab_pin.sym} 5020 1000 0 0 {name=l1284 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 1000 0 0 {name=MC13N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 5240 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5220 970 0 0 {name=l1285 lab=rblr}
-C {lab_pin.sym} 5180 1000 0 0 {name=l1286 lab=rwl}
-C {lab_pin.sym} 5220 1030 0 0 {name=l1287 lab=b13}
-C {lab_pin.sym} 5220 1000 0 0 {name=l1288 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 1200 0 0 {name=MC14P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 3840 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3820 1170 0 0 {name=l1289 lab=vdd}
-C {lab_pin.sym} 3780 1200 0 0 {name=l1290 lab=b14}
-C {lab_pin.sym} 3820 1230 0 0 {name=l1291 lab=vdd}
-C {lab_pin.sym} 3820 1200 0 0 {name=l1292 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1200 0 0 {name=MC14N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 4040 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4020 1170 0 0 {name=l1293 lab=vdd}
-C {lab_pin.sym} 3980 1200 0 0 {name=l1294 lab=b14}
-C {lab_pin.sym} 4020 1230 0 0 {name=l1295 lab=vss}
-C {lab_pin.sym} 4020 1200 0 0 {name=l1296 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1200 0 0 {name=MC14P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 4240 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4220 1170 0 0 {name=l1297 lab=vdd}
-C {lab_pin.sym} 4180 1200 0 0 {name=l1298 lab=vdd}
-C {lab_pin.sym} 4220 1230 0 0 {name=l1299 lab=b14}
-C {lab_pin.sym} 4220 1200 0 0 {name=l1300 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1200 0 0 {name=MC14N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 4440 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4420 1170 0 0 {name=l1301 lab=b14}
-C {lab_pin.sym} 4380 1200 0 0 {name=l1302 lab=vdd}
-C {lab_pin.sym} 4420 1230 0 0 {name=l1303 lab=tail14}
-C {lab_pin.sym} 4420 1200 0 0 {name=l1304 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 1200 0 0 {name=MC14N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 4640 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4620 1170 0 0 {name=l1305 lab=tail14}
-C {lab_pin.sym} 4580 1200 0 0 {name=l1306 lab=vdd}
-C {lab_pin.sym} 4620 1230 0 0 {name=l1307 lab=vss}
-C {lab_pin.sym} 4620 1200 0 0 {name=l1308 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 1200 0 0 {name=MC14N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 4840 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4820 1170 0 0 {name=l1309 lab=b14}
-C {lab_pin.sym} 4780 1200 0 0 {name=l1310 lab=vss}
-C {lab_pin.sym} 4820 1230 0 0 {name=l1311 lab=vdd}
-C {lab_pin.sym} 4820 1200 0 0 {name=l1312 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 1200 0 0 {name=MC14N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 5040 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5020 1170 0 0 {name=l1313 lab=vdd}
-C {lab_pin.sym} 4980 1200 0 0 {name=l1314 lab=rwl}
-C {lab_pin.sym} 5020 1230 0 0 {name=l1315 lab=vdd}
-C {lab_pin.sym} 5020 1200 0 0 {name=l1316 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 1200 0 0 {name=MC14N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 5240 1140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5220 1170 0 0 {name=l1317 lab=rblr}
-C {lab_pin.sym} 5180 1200 0 0 {name=l1318 lab=rwl}
-C {lab_pin.sym} 5220 1230 0 0 {name=l1319 lab=b14}
-C {lab_pin.sym} 5220 1200 0 0 {name=l1320 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 1400 0 0 {name=MC15P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 3840 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3820 1370 0 0 {name=l1321 lab=vdd}
-C {lab_pin.sym} 3780 1400 0 0 {name=l1322 lab=b15}
-C {lab_pin.sym} 3820 1430 0 0 {name=l1323 lab=vdd}
-C {lab_pin.sym} 3820 1400 0 0 {name=l1324 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1400 0 0 {name=MC15N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 4040 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4020 1370 0 0 {name=l1325 lab=vdd}
-C {lab_pin.sym} 3980 1400 0 0 {name=l1326 lab=b15}
-C {lab_pin.sym} 4020 1430 0 0 {name=l1327 lab=vss}
-C {lab_pin.sym} 4020 1400 0 0 {name=l1328 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1400 0 0 {name=MC15P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 4240 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4220 1370 0 0 {name=l1329 lab=vdd}
-C {lab_pin.sym} 4180 1400 0 0 {name=l1330 lab=vdd}
-C {lab_pin.sym} 4220 1430 0 0 {name=l1331 lab=b15}
-C {lab_pin.sym} 4220 1400 0 0 {name=l1332 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1400 0 0 {name=MC15N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 4440 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4420 1370 0 0 {name=l1333 lab=b15}
-C {lab_pin.sym} 4380 1400 0 0 {name=l1334 lab=vdd}
-C {lab_pin.sym} 4420 1430 0 0 {name=l1335 lab=tail15}
-C {lab_pin.sym} 4420 1400 0 0 {name=l1336 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 1400 0 0 {name=MC15N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 4640 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4620 1370 0 0 {name=l1337 lab=tail15}
-C {lab_pin.sym} 4580 1400 0 0 {name=l1338 lab=vdd}
-C {lab_pin.sym} 4620 1430 0 0 {name=l1339 lab=vss}
-C {lab_pin.sym} 4620 1400 0 0 {name=l1340 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 1400 0 0 {name=MC15N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 4840 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4820 1370 0 0 {name=l1341 lab=b15}
-C {lab_pin.sym} 4780 1400 0 0 {name=l1342 lab=vss}
-C {lab_pin.sym} 4820 1430 0 0 {name=l1343 lab=vdd}
-C {lab_pin.sym} 4820 1400 0 0 {name=l1344 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 1400 0 0 {name=MC15N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 5040 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5020 1370 0 0 {name=l1345 lab=vdd}
-C {lab_pin.sym} 4980 1400 0 0 {name=l1346 lab=rwl}
-C {lab_pin.sym} 5020 1430 0 0 {name=l1347 lab=vdd}
-C {lab_pin.sym} 5020 1400 0 0 {name=l1348 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 1400 0 0 {name=MC15N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 5240 1340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5220 1370 0 0 {name=l1349 lab=rblr}
-C {lab_pin.sym} 5180 1400 0 0 {name=l1350 lab=rwl}
-C {lab_pin.sym} 5220 1430 0 0 {name=l1351 lab=b15}
-C {lab_pin.sym} 5220 1400 0 0 {name=l1352 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 1600 0 0 {name=MC16P1 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P1} 3840 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3820 1570 0 0 {name=l1353 lab=vdd}
-C {lab_pin.sym} 3780 1600 0 0 {name=l1354 lab=b16}
-C {lab_pin.sym} 3820 1630 0 0 {name=l1355 lab=vdd}
-C {lab_pin.sym} 3820 1600 0 0 {name=l1356 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1600 0 0 {name=MC16N1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N1} 4040 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4020 1570 0 0 {name=l1357 lab=vdd}
-C {lab_pin.sym} 3980 1600 0 0 {name=l1358 lab=b16}
-C {lab_pin.sym} 4020 1630 0 0 {name=l1359 lab=vss}
-C {lab_pin.sym} 4020 1600 0 0 {name=l1360 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1600 0 0 {name=MC16P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cell P2} 4240 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4220 1570 0 0 {name=l1361 lab=vdd}
-C {lab_pin.sym} 4180 1600 0 0 {name=l1362 lab=vdd}
-C {lab_pin.sym} 4220 1630 0 0 {name=l1363 lab=b16}
-C {lab_pin.sym} 4220 1600 0 0 {name=l1364 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1600 0 0 {name=MC16N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N2} 4440 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4420 1570 0 0 {name=l1365 lab=b16}
-C {lab_pin.sym} 4380 1600 0 0 {name=l1366 lab=vdd}
-C {lab_pin.sym} 4420 1630 0 0 {name=l1367 lab=tail16}
-C {lab_pin.sym} 4420 1600 0 0 {name=l1368 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 1600 0 0 {name=MC16N3 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N3, WS high} 4640 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4620 1570 0 0 {name=l1369 lab=tail16}
-C {lab_pin.sym} 4580 1600 0 0 {name=l1370 lab=vdd}
-C {lab_pin.sym} 4620 1630 0 0 {name=l1371 lab=vss}
-C {lab_pin.sym} 4620 1600 0 0 {name=l1372 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 1600 0 0 {name=MC16N4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N4, WWL low, WZ high} 4840 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4820 1570 0 0 {name=l1373 lab=b16}
-C {lab_pin.sym} 4780 1600 0 0 {name=l1374 lab=vss}
-C {lab_pin.sym} 4820 1630 0 0 {name=l1375 lab=vdd}
-C {lab_pin.sym} 4820 1600 0 0 {name=l1376 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 1600 0 0 {name=MC16N5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N5, its bitline held at vdd} 5040 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5020 1570 0 0 {name=l1377 lab=vdd}
-C {lab_pin.sym} 4980 1600 0 0 {name=l1378 lab=rwl}
-C {lab_pin.sym} 5020 1630 0 0 {name=l1379 lab=vdd}
-C {lab_pin.sym} 5020 1600 0 0 {name=l1380 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 1600 0 0 {name=MC16N6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cell N6, discharges RBLR} 5240 1540 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5220 1570 0 0 {name=l1381 lab=rblr}
-C {lab_pin.sym} 5180 1600 0 0 {name=l1382 lab=rwl}
-C {lab_pin.sym} 5220 1630 0 0 {name=l1383 lab=b16}
-C {lab_pin.sym} 5220 1600 0 0 {name=l1384 lab=vss}
+T {A full column of sixteen replica cells, all read at once, so RBLR falls sixteen times faster than a bitline and the
+detector's low trip point costs little. They also load the replica wordline as sixteen cells load RWL.} 0 470 0 0 0.2 0.2 {}
+C {replica_cell.sym} 200 700 0 0 {name=xcell[15:0]}
+C {lab_pin.sym} 120 680 0 0 {name=l1001 lab=rwl}
+C {lab_pin.sym} 280 680 0 1 {name=l1002 lab=rblr}
+C {lab_pin.sym} 120 720 0 0 {name=l1003 lab=vdd}
+C {lab_pin.sym} 280 720 0 1 {name=l1004 lab=vss}
 T {REPLICA BITLINE} 0 1300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_generic_m1.sym} 200 1500 0 0 {name=R2 W=0.14 L=45 model=res_generic_m1 mult=1}
 T {bitline wire estimate, 45 um of metal 1} 240 1440 0 0 0.2 0.2 {}
