@@ -127,7 +127,7 @@ the bench stimulus and checks that they match the committed files), `make trim` 
 over the eight codes at each corner, which writes `trim/codes.spice`; outside CI). CI runs `.ci/run`, which installs
 what it uses and calls `make test`.
 
-The CI run on a clean clone (`.ci/run`, empty HOME, 8 cores) took 47 minutes of wall time on 2026-12-24 and ended
+The CI run on a clean clone (`.ci/run`, empty HOME, 8 cores) took 48 minutes of wall time on 2026-12-24 and ended
 SIGNOFF OPEN, with only the model, sequencer and flow rows open. signoff runs on four cores because each whole-macro run
 holds about 4.7 GB, which is over the plan's bound of 2 GB (on the open list). The first whole-macro run (pattern,
 12 cycles at tt) took 6,355 time points, 530 a cycle, and 22 minutes of CPU at a 10 ps step limit. With the 50 ps
