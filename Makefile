@@ -2,19 +2,22 @@ SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/swdr16x16.toml
+COLUMN_CONFIG := signoff/swdr_column.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+COLUMN_CELLS := swdr_cell rbl_precharge wz_driver sense_amp
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 STIMULUS := benches/pattern_stimulus.spice benches/checkerboard_stimulus.spice benches/fast_stimulus.spice
 
-.PHONY: all netlists generated sim test pytest signoff trim deps clean
-all: netlists generated
+.PHONY: all netlists layout generated sim test pytest signoff trim crossings deps clean
+all: netlists layout generated
 
 # NETLISTS
 # One xschem at a time: runs that start together can cut a netlist short. xschem runs in cells/ so that
 # it finds the project's own symbols there.
 .NOTPARALLEL: netlists
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlists/column.spice
 
 build/netlists/%.spice: cells/%.sch | build/netlists
 	@mkdir -p $(HOME)/.xschem
@@ -24,6 +27,18 @@ build/netlists/%.spice: cells/%.sch | build/netlists
 
 build/netlists:
 	mkdir -p $@
+
+# The drawn column's schematic for LVS: the column level and its four leaf cells in one file.
+build/netlists/column.spice: spice/column.spice $(COLUMN_CELLS:%=build/netlists/%.spice)
+	cat $^ > $@
+
+# LAYOUT
+layout: build/layout/column.gds
+
+build/layout/column.gds: $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 # GENERATED SOURCES
 # Committed with their scripts; a rebuild must reproduce them exactly.
@@ -38,7 +53,7 @@ $(STIMULUS) &: benches/stimulus.py
 
 # RUNS
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 sim: all
 	signoff sim $(CONFIG) checkerboard --corner tt
@@ -48,6 +63,7 @@ pytest: deps
 
 # Four runs at a time: a whole-macro run holds about 4.7 GB, so eight at once exhaust 24 GB.
 signoff: all
+	signoff run -j 4 $(COLUMN_CONFIG)
 	signoff run -j 4 $(CONFIG)
 
 test: pytest
@@ -57,6 +73,10 @@ test: pytest
 
 trim: all
 	$(PYTHON) trim/search.py
+
+# Outside CI: about four hours of CPU.
+crossings: all
+	$(PYTHON) crossings/run.py -j 4
 
 clean:
 	rm -rf build

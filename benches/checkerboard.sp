@@ -1,4 +1,4 @@
-SWDR 16x16 checkerboard and its inverse, a read and a write every cycle, 20 cycles at 200 MHz
+SWDR 16x16 checkerboard: the pattern and its inverse, a read and a write every cycle, 20 cycles at 200 MHz
 * The checker replays the pins into a behavioural memory and holds rdata to it at every following clk rise.
 
 .include macro_fixture.spice

@@ -80,7 +80,7 @@ xwdec wp wa0 wa1 wa2 wa3
 + ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wwl_any vdd 0 write_decoder
-xrdec rp ra0 ra1 ra2 ra3
+xrdec rp 0 ra0 ra1 ra2 ra3
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd 0 read_decoder
 
@@ -136,6 +136,57 @@ xload_rwl12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=13.44 nf=32 ad=2.0 as=2.
 xload_rwl13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=13.44 nf=32 ad=2.0 as=2.0 pd=20 ps=20
 xload_rwl14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=13.44 nf=32 ad=2.0 as=2.0 pd=20 ps=20
 xload_rwl15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=13.44 nf=32 ad=2.0 as=2.0 pd=20 ps=20
+
+* DRAWN ROW LINES
+* Sixteen columns of each line, 2.2 fF a column (extracted column).
+cline_ws0 ws0 0 35f
+cline_ws1 ws1 0 35f
+cline_ws2 ws2 0 35f
+cline_ws3 ws3 0 35f
+cline_ws4 ws4 0 35f
+cline_ws5 ws5 0 35f
+cline_ws6 ws6 0 35f
+cline_ws7 ws7 0 35f
+cline_ws8 ws8 0 35f
+cline_ws9 ws9 0 35f
+cline_ws10 ws10 0 35f
+cline_ws11 ws11 0 35f
+cline_ws12 ws12 0 35f
+cline_ws13 ws13 0 35f
+cline_ws14 ws14 0 35f
+cline_ws15 ws15 0 35f
+cline_wwl0 wwl0 0 35f
+cline_wwl1 wwl1 0 35f
+cline_wwl2 wwl2 0 35f
+cline_wwl3 wwl3 0 35f
+cline_wwl4 wwl4 0 35f
+cline_wwl5 wwl5 0 35f
+cline_wwl6 wwl6 0 35f
+cline_wwl7 wwl7 0 35f
+cline_wwl8 wwl8 0 35f
+cline_wwl9 wwl9 0 35f
+cline_wwl10 wwl10 0 35f
+cline_wwl11 wwl11 0 35f
+cline_wwl12 wwl12 0 35f
+cline_wwl13 wwl13 0 35f
+cline_wwl14 wwl14 0 35f
+cline_wwl15 wwl15 0 35f
+cline_rwl0 rwl0 0 35f
+cline_rwl1 rwl1 0 35f
+cline_rwl2 rwl2 0 35f
+cline_rwl3 rwl3 0 35f
+cline_rwl4 rwl4 0 35f
+cline_rwl5 rwl5 0 35f
+cline_rwl6 rwl6 0 35f
+cline_rwl7 rwl7 0 35f
+cline_rwl8 rwl8 0 35f
+cline_rwl9 rwl9 0 35f
+cline_rwl10 rwl10 0 35f
+cline_rwl11 rwl11 0 35f
+cline_rwl12 rwl12 0 35f
+cline_rwl13 rwl13 0 35f
+cline_rwl14 rwl14 0 35f
+cline_rwl15 rwl15 0 35f
 
 * wz_en OR input of the write control
 xany_load wwl_any 0 0 0 vdd vdd any_load sky130_fd_sc_hd__or2_1

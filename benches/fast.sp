@@ -1,4 +1,4 @@
-SWDR 16x16 pattern at 300 MHz
+SWDR 16x16 fast: the pattern at 300 MHz
 * The checker replays the pins into a behavioural memory and holds rdata to it at every following clk rise.
 
 .include macro_fixture.spice

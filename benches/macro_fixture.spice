@@ -1,6 +1,5 @@
 * Whole macro: its two supplies, the pin drivers' supply, the trim pins and the rdata loads
 
-.include ../spice/column_wires.spice
 .include ../spice/column.spice
 .include ../spice/array.spice
 .include ../spice/row_wires.spice

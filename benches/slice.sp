@@ -1,6 +1,5 @@
-column slice: bitline differential at sae with aggressor writes, at the trimmed code, at code 4 and at code 1
+SWDR 16x16 column slice: bitline differential at sae with aggressor writes, at the trimmed code, at code 4 and at code 1
 
-.include ../spice/column_wires.spice
 .include ../spice/column.spice
 .include ../spice/row_wires.spice
 .include ../spice/control_wires.spice
@@ -30,8 +29,7 @@ xclk clk ck vdd vss clk_buf
 
 * PINS
 * Cycle 1 reads word 1 (a 1) while word 9 is written with a 1, so WZ falls beside rbl, which must
-* stay high. Cycle 2 reads word 2 (a 0) while word 9 is written with a 0 and the neighbouring
-* column writes a 1, so its WZ falls beside rblb, which must stay high.
+* stay high. Cycle 2 reads word 2 (a 0) while word 9 is written with a 0, so WZ stays high.
 vra0 sra0 0 pwl(0 {vdd} 3.7n {vdd} 3.8n 0)
 vra1 sra1 0 pwl(0 0 3.7n 0 3.8n {vdd})
 vwd swd 0 pwl(0 {vdd} 3.7n {vdd} 3.8n 0)
@@ -48,8 +46,9 @@ xwd wdata ck wd vdd vss dff
 * re and we are held high: both ports act in every cycle.
 xrctl ck vdd sae pch_b rp vdd vss read_ctrl
 xwctl ck vdd wwl_any wp wz_en vdd vss write_ctrl
-xrep rp pch_b trim0 trim1 trim2 sae vdd vss replica_timer
-xwires sae pch_b wz_en vss control_wires
+xren pch_far sae rwl_off vdd vss read_enable
+xrep rp pch_far trim0 trim1 trim2 sae vdd vss replica_timer
+xwires sae pch_b pch_far wz_en vss control_wires
 
 * READ ROWS 1 AND 2
 * The high predecode line 0 is static, so the NANDs of rows 1 and 2 see vdd on pb.
@@ -60,8 +59,8 @@ xlow2 low2_near low2 vss predecode_wire
 xlow3 low3_near low3 vss predecode_wire
 xnand1 low1 vdd selb1 vdd vss dec_nand
 xnand2 low2 vdd selb2 vdd vss dec_nand
-xdrive1 selb1 vss rwl_near1 vdd vss wl_driver
-xdrive2 selb2 vss rwl_near2 vdd vss wl_driver
+xdrive1 selb1 rwl_off rwl_near1 vdd vss wl_driver
+xdrive2 selb2 rwl_off rwl_near2 vdd vss wl_driver
 xline1 rwl_near1 rwl1 vss row_wire
 xline2 rwl_near2 rwl2 vss row_wire
 
@@ -79,13 +78,7 @@ xany vss vss vss vss vss vss vss vss vss wwl9 vss vss vss vss vss vss wwl_any vd
 xcol vss rwl1 rwl2 vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss wwl9 vss vss vss vss vss vss
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd ws9 vdd vdd vdd vdd vdd vdd
-+ wd wz_en pch_b sae q wz wz_nb vdd vddwz vss column
-
-* NEIGHBOURING COLUMN'S WZ
-* It writes the complement of the tested column, with a WZ line of 16 drains and 8 fF of wire.
-xwd_nb wd vss vss vdd vdd wd_nb sky130_fd_sc_hd__inv_1
-xwz_nb wd_nb wz_en wz_nb vdd vddwz vss wz_driver
-cwz_nb wz_nb vss 12f
++ wd wz_en pch_b sae q wz vdd vddwz vss column
 
 * OUTPUT
 xout q rdata vdd vss out_driver
@@ -116,6 +109,17 @@ xwzen_load_p vdd wz_en vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15
 xck_load_n vss ck vss vss sky130_fd_pr__nfet_01v8 w=9.66 l=0.15
 xck_load_p vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=19.32 l=0.15
 
+* LINES OF THE REST OF THE ARRAY
+* The drawn lines of the fifteen other columns, from the extracted column: 2.0 to 2.4 fF a column on each row
+* line, 1.7 fF on pch_b, 5.1 fF on sae and 2.1 fF on wz_en.
+crwl1_lines rwl1 vss 36f
+crwl2_lines rwl2 vss 36f
+cws9_lines ws9 vss 30f
+cwwl9_lines wwl9 vss 32f
+cpch_lines pch_b vss 25f
+csae_lines sae vss 77f
+cwzen_lines wz_en vss 32f
+
 * STORED DATA
 * Word 1 holds a 1, every other word a 0.
 .ic v(xcol.xcell0.a)=0 v(xcol.xcell0.b)={vdd}
@@ -135,23 +139,44 @@ xck_load_p vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=19.32 l=0.15
 .ic v(xcol.xcell14.a)=0 v(xcol.xcell14.b)={vdd}
 .ic v(xcol.xcell15.a)=0 v(xcol.xcell15.b)={vdd}
 
-.save v(xcol.rbl) v(xcol.rblb) v(sae) v(vdd)
+.save v(xcol.rbl) v(xcol.rblb) v(sae) v(vdd) v(pch_far) v(rwl1) v(rwl2) v(rdata_q)
+.save v(xcol.xcell1.a) v(xcol.xcell2.b) v(xrep.rblr_near)
 
 * MEASUREMENTS
 * Each read is signed by its expected data, so a positive figure is a differential of the right sign.
 * Each run has measures of its own names, because a failed measure keeps the value of the run before.
+* The captured data of cycle 1 (a 1) is read before the third clock rise, that of cycle 2 (a 0) after it.
 .control
-tran 10p 11n
+tran 20p 12n
 let half = v(vdd)[0] / 2
+let high = 0.9 * v(vdd)[0]
+let low = 0.1 * v(vdd)[0]
 meas tran rbl_1 find v(xcol.rbl) when v(sae)=$&half rise=1
 meas tran rblb_1 find v(xcol.rblb) when v(sae)=$&half rise=1
 meas tran rbl_2 find v(xcol.rbl) when v(sae)=$&half rise=2
 meas tran rblb_2 find v(xcol.rblb) when v(sae)=$&half rise=2
 let dv_trim = 1000 * min(rbl_1 - rblb_1, rblb_2 - rbl_2)
 echo "dv_trim_mv = $&dv_trim"
+meas tran pch_1 when v(pch_far)=$&high rise=1
+meas tran pch_2 when v(pch_far)=$&high rise=2
+meas tran rwl_1 when v(rwl1)=$&low rise=1
+meas tran rwl_2 when v(rwl2)=$&low rise=1
+let pch_margin = 1e12 * min(rwl_1 - pch_1, rwl_2 - pch_2)
+echo "pch_rwl_margin_ps = $&pch_margin"
+meas tran high_1 min v(xcol.xcell1.a) from=1n to=6n
+meas tran high_2 min v(xcol.xcell2.b) from=6n to=11n
+let dip = 1000 * (v(vdd)[0] - min(high_1, high_2))
+echo "cell_dip_mv = $&dip"
+meas tran rblr_low min v(xrep.rblr_near) from=1n to=12n
+let rblr_min = 1000 * rblr_low
+echo "rblr_min_mv = $&rblr_min"
+meas tran got_1 find v(rdata_q) at=10.8n
+meas tran got_2 find v(rdata_q) at=11.9n
+let errors_trim = (got_1 lt half) + (got_2 gt half)
+set trim_errors = $&errors_trim
 alterparam code = 4
 reset
-tran 10p 11n
+tran 20p 11n
 let half = v(vdd)[0] / 2
 meas tran mid_rbl_1 find v(xcol.rbl) when v(sae)=$&half rise=1
 meas tran mid_rblb_1 find v(xcol.rblb) when v(sae)=$&half rise=1
@@ -161,7 +186,7 @@ let dv_mid = 1000 * min(mid_rbl_1 - mid_rblb_1, mid_rblb_2 - mid_rbl_2)
 echo "dv_mid_mv = $&dv_mid"
 alterparam code = 1
 reset
-tran 10p 11n
+tran 20p 12n
 let half = v(vdd)[0] / 2
 meas tran low_rbl_1 find v(xcol.rbl) when v(sae)=$&half rise=1
 meas tran low_rblb_1 find v(xcol.rblb) when v(sae)=$&half rise=1
@@ -169,5 +194,9 @@ meas tran low_rbl_2 find v(xcol.rbl) when v(sae)=$&half rise=2
 meas tran low_rblb_2 find v(xcol.rblb) when v(sae)=$&half rise=2
 let dv_code1 = 1000 * min(low_rbl_1 - low_rblb_1, low_rblb_2 - low_rbl_2)
 echo "dv_code1_mv = $&dv_code1"
+meas tran low_got_1 find v(rdata_q) at=10.8n
+meas tran low_got_2 find v(rdata_q) at=11.9n
+let errors = $trim_errors + (low_got_1 lt half) + (low_got_2 gt half)
+echo "read_errors = $&errors"
 .endc
 .end

@@ -1,4 +1,4 @@
-* read static noise margin of one swdr_cell
+SWDR 16x16 cell: read static noise margin
 
 * SUPPLIES AND READ BIAS
 Vdd vdd 0 {vdd}

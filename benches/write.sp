@@ -1,4 +1,4 @@
-* write port: all four write patterns on one cell at 45 % duty
+SWDR 16x16 write port: all four write patterns on one cell at 45 % duty
 
 .include write_fixture.spice
 
@@ -17,7 +17,7 @@ vwd swd 0 pwl(0 {vdd} 4.45n {vdd} 4.55n 0 9.45n 0 9.55n {vdd} 19.45n {vdd} 19.55
 xwdpin swd 0 0 vstim vstim wdata sky130_fd_sc_hd__buf_2
 
 .tran 10p 27n
-.save v(ws6) v(wwl6) v(ws9) v(wwl9) v(xcol.wz_cells) v(xcol.xcell6.a) v(xcol.xcell9.a) v(xcol.xcell9.b)
+.save v(ws6) v(wwl6) v(ws9) v(wwl9) v(wz) v(xcol.xcell6.a) v(xcol.xcell9.a) v(xcol.xcell9.b)
 
 * WS BEFORE WWL, EVERY WRITE
 .meas tran ws_fall0 when v(ws6)=0.3 fall=1 from=2n to=7n
@@ -34,11 +34,11 @@ xwdpin swd 0 0 vstim vstim wdata sky130_fd_sc_hd__buf_2
 
 * WZ AFTER WWL, EVERY WRITTEN 1
 .meas tran wwl_fall0 when v(wwl6)={0.1*vdd} fall=1 from=2n to=7n
-.meas tran wz_rise0 when v(xcol.wz_cells)={0.1*vdd} rise=1 from=2n to=7n
+.meas tran wz_rise0 when v(wz)={0.1*vdd} rise=1 from=2n to=7n
 .meas tran wwl_fall2 when v(wwl9)={0.1*vdd} fall=1 from=12n to=17n
-.meas tran wz_rise2 when v(xcol.wz_cells)={0.1*vdd} rise=1 from=12n to=17n
+.meas tran wz_rise2 when v(wz)={0.1*vdd} rise=1 from=12n to=17n
 .meas tran wwl_fall3 when v(wwl9)={0.1*vdd} fall=1 from=17n to=22n
-.meas tran wz_rise3 when v(xcol.wz_cells)={0.1*vdd} rise=1 from=17n to=22n
+.meas tran wz_rise3 when v(wz)={0.1*vdd} rise=1 from=17n to=22n
 .meas tran wz_gap_ps param='1e12*min(min(wz_rise0-wwl_fall0, wz_rise2-wwl_fall2), wz_rise3-wwl_fall3)'
 
 * 1-TO-0 SETTLE

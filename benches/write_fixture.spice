@@ -1,6 +1,5 @@
 * Write port fixture: one column, the write decoder and the write registers, with the loads of a full array
 
-.include ../spice/column_wires.spice
 .include ../spice/column.spice
 .include ../spice/row_wires.spice
 .include ../spice/write_decoder.spice
@@ -26,7 +25,7 @@ xwd wdata ck wd vdd vss dff
 xwctl ck we_q wwl_any wp wz_en vdd vss write_ctrl
 * The read port idles: re_q and sae low, so the bitlines stay precharged.
 xrctl ck vss vss pch_b rp vdd vss read_ctrl
-xwires sae pch_b wz_en vss control_wires
+xwires sae pch_b pch_far wz_en vss control_wires
 vsae sae 0 0
 xwdec wp wa0 wa1 wa2 wa3
 + ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15
@@ -34,11 +33,10 @@ xwdec wp wa0 wa1 wa2 wa3
 + wwl_any vdd vss write_decoder
 
 * COLUMN UNDER TEST
-* Its left neighbour is the array's edge supply track.
 xcol vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15
-+ wd wz_en pch_b sae q wz vss vdd vddwz vss column
++ wd wz_en pch_b sae q wz vdd vddwz vss column
 
 * OTHER COLUMNS OF WORD 9
 * The tested row carries the fifteen cells of the other columns, all written 0.
@@ -74,6 +72,15 @@ xwz12 vss wz_en wz_other12 vdd vdd vss wz_driver
 xwz13 vss wz_en wz_other13 vdd vdd vss wz_driver
 xwz14 vss wz_en wz_other14 vdd vdd vss wz_driver
 xwz15 vss wz_en wz_other15 vdd vdd vss wz_driver
+
+* LINES OF THE OTHER COLUMNS
+* The drawn lines of the fifteen other columns on the rows that the benches write, and on wz_en, from the
+* extracted column (2.0 to 2.2 fF a column on a row line, 2.1 fF on wz_en).
+cws6_lines ws6 vss 30f
+cwwl6_lines wwl6 vss 32f
+cws9_lines ws9 vss 30f
+cwwl9_lines wwl9 vss 32f
+cwzen_lines wz_en vss 32f
 
 * OTHER FLOPS ON CK
 xff0 vss ck ff_q0 vdd vss dff

@@ -1,4 +1,4 @@
-* write port under mismatch: 1-to-0 write at 45 % duty
+SWDR 16x16 write port under mismatch: 1-to-0 write at 45 % duty
 
 .include write_fixture.spice
 
@@ -24,5 +24,13 @@ xwdpin swd 0 0 vstim vstim wdata sky130_fd_sc_hd__buf_2
 .meas tran a_low1 when v(xcol.xcell9.a)={0.1*vdd} fall=last from=7n to=12n
 .meas tran b_high1 when v(xcol.xcell9.b)={0.9*vdd} rise=last from=7n to=12n
 .meas tran t_settle_ns param='1e9*(max(a_low1, b_high1)-wwl_half1)'
+
+* FINAL STATES
+* A write that flips and then falls back still leaves a settle time above, so the states are read
+* after each write as well.
+.meas tran a_one find v(xcol.xcell9.a) at=6n
+.meas tran a_zero find v(xcol.xcell9.a) at=11.9n
+.meas tran b_zero find v(xcol.xcell9.b) at=11.9n
+.meas tran final_errors param='(a_one < 0.9*vdd) + (a_zero > 0.1*vdd) + (b_zero < 0.9*vdd)'
 
 .end

@@ -1,4 +1,4 @@
-* WZ supply energy of one column for each write pattern
+SWDR 16x16 WZ supply: energy of one column for each write pattern
 
 .include write_fixture.spice
 

@@ -191,55 +191,35 @@ C {lab_pin.sym} 3820 170 0 0 {name=l165 lab=rp_late}
 C {lab_pin.sym} 3780 200 0 0 {name=l166 lab=e3}
 C {lab_pin.sym} 3820 230 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 3820 200 0 0 {name=l168 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=M43 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=M43 W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {two in series} 4040 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4020 -230 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 3980 -200 0 0 {name=l170 lab=rp}
 C {lab_pin.sym} 4020 -170 0 0 {name=l171 lab=n5}
 C {lab_pin.sym} 4020 -200 0 0 {name=l172 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -400 0 0 {name=M44 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -400 0 0 {name=M44 W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 -430 0 0 {name=l173 lab=n5}
 C {lab_pin.sym} 3980 -400 0 0 {name=l174 lab=rp_late}
 C {lab_pin.sym} 4020 -370 0 0 {name=l175 lab=pch}
 C {lab_pin.sym} 4020 -400 0 0 {name=l176 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=M45 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=M45 W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 170 0 0 {name=l177 lab=pch}
 C {lab_pin.sym} 3980 200 0 0 {name=l178 lab=rp}
 C {lab_pin.sym} 4020 230 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 4020 200 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=M46 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=M46 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 370 0 0 {name=l181 lab=pch}
 C {lab_pin.sym} 3980 400 0 0 {name=l182 lab=rp_late}
 C {lab_pin.sym} 4020 430 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 4020 400 0 0 {name=l184 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 -200 0 0 {name=M47 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4220 -230 0 0 {name=l185 lab=vdd}
-C {lab_pin.sym} 4180 -200 0 0 {name=l186 lab=pch}
-C {lab_pin.sym} 4220 -170 0 0 {name=l187 lab=g1}
-C {lab_pin.sym} 4220 -200 0 0 {name=l188 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=M48 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4220 170 0 0 {name=l189 lab=g1}
-C {lab_pin.sym} 4180 200 0 0 {name=l190 lab=pch}
-C {lab_pin.sym} 4220 230 0 0 {name=l191 lab=vss}
-C {lab_pin.sym} 4220 200 0 0 {name=l192 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 -200 0 0 {name=M49 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 -230 0 0 {name=l193 lab=vdd}
-C {lab_pin.sym} 4380 -200 0 0 {name=l194 lab=g1}
-C {lab_pin.sym} 4420 -170 0 0 {name=l195 lab=g2}
-C {lab_pin.sym} 4420 -200 0 0 {name=l196 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 200 0 0 {name=M50 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 170 0 0 {name=l197 lab=g2}
-C {lab_pin.sym} 4380 200 0 0 {name=l198 lab=g1}
-C {lab_pin.sym} 4420 230 0 0 {name=l199 lab=vss}
-C {lab_pin.sym} 4420 200 0 0 {name=l200 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=M51 W=6.72 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {48 precharge gates, the replica's and 80 um of wire} 4640 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4620 -230 0 0 {name=l201 lab=vdd}
-C {lab_pin.sym} 4580 -200 0 0 {name=l202 lab=g2}
+C {lab_pin.sym} 4580 -200 0 0 {name=l202 lab=pch}
 C {lab_pin.sym} 4620 -170 0 0 {name=l203 lab=pch_b}
 C {lab_pin.sym} 4620 -200 0 0 {name=l204 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 200 0 0 {name=M52 W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 170 0 0 {name=l205 lab=pch_b}
-C {lab_pin.sym} 4580 200 0 0 {name=l206 lab=g2}
+C {lab_pin.sym} 4580 200 0 0 {name=l206 lab=pch}
 C {lab_pin.sym} 4620 230 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 4620 200 0 0 {name=l208 lab=vss}

@@ -21,12 +21,23 @@ C {lab_pin.sym} 820 -30 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l34 lab=rp}
 C {lab_pin.sym} 820 30 0 0 {name=l35 lab=y}
 C {lab_pin.sym} 820 0 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MB6 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {as the wordline driver} 840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MB6 W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two in series} 840 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 270 0 0 {name=l37 lab=y}
 C {lab_pin.sym} 780 300 0 0 {name=l38 lab=rp}
-C {lab_pin.sym} 820 330 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 820 330 0 0 {name=l39 lab=ymid}
 C {lab_pin.sym} 820 300 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MB9 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {held until the column's precharge lets go at its far end, as the read rows are} 840 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -330 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} 780 -300 0 0 {name=l302 lab=pch_b}
+C {lab_pin.sym} 820 -270 0 0 {name=l303 lab=y}
+C {lab_pin.sym} 820 -300 0 0 {name=l304 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MB10 W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 470 0 0 {name=l305 lab=ymid}
+C {lab_pin.sym} 780 500 0 0 {name=l306 lab=pch_b}
+C {lab_pin.sym} 820 530 0 0 {name=l307 lab=vss}
+C {lab_pin.sym} 820 500 0 0 {name=l308 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MB7 W=8.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {as the wordline driver} 1040 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -30 0 0 {name=l41 lab=vdd}

@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and
 the specification. Each finding below names the case that fails, how bad it is, what the design does about it, and
-the bench or run that covers it. Findings R1 to R17 come from the first review and S1 to S5 from the second. Where a
+the bench or run that covers it. Findings R1 to R17 come from the first review, S1 to S5 from the second, and T1 to T7 from the review of
+the first whole macro, which read its netlists and the waveforms of its CI run. Where a
 covering bench is not built yet, the finding stays on the open list (signoff/pending) until it is.
 
 .. list-table::
@@ -54,9 +55,9 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
    * - R7
      - WZ couples about 0.3 V into an unshielded read bitline.
      - High
-     - Supply track between WZ and each bitline (column_wires); WZ falls before pch_b rises because the read
-       pulse starts four stages after the write pulse.
-     - slice with aggressor writes; pattern prints wz_window_gap_ps.
+     - Supply track between WZ and each bitline, drawn in the column layout; WZ falls before pch_b rises because
+       the read pulse starts two long-channel stages after the write pulse.
+     - slice with aggressor writes; pattern's wz_window_gap_ps, held to 100 ps by the project's row wz_window (T4).
    * - R8
      - A March that reads and writes one word in one cycle passes on a model that samples old data.
      - High
@@ -76,8 +77,9 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
    * - R11
      - The layout fault had no DRC or LVS check to fail.
      - Medium
-     - The drawn column gets a configuration of kind analog.
-     - Not built yet (drawn column).
+     - The drawn column has its own configuration of kind analog, signoff/swdr_column.toml, with DRC, LVS and
+       extraction.
+     - Planted fault tests/faults/n4_via_on_shield.patch (N4's via on the vss shield track) fails lvs.
    * - R12
      - Read access at ss assumed a fast register, and CI time was short of its own rate.
      - Medium
@@ -88,7 +90,7 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - A minimum N4 cannot write a 0 within 1.5 ns when cold.
      - High
      - N4 is the write lever and starts at 0.84 um or more.
-     - write at five corners, worst at fs.
+     - write at five corners, worst at ss.
    * - R14
      - The detector and sae driver delay let code 0 develop far too much differential.
      - High
@@ -99,7 +101,8 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
    * - R15
      - WZ falling beside the bitline that must stay high subtracts up to 320 mV.
      - High
-     - Aggressor writes of both values and the neighbouring column's WZ in the slice bench; shielding of R7.
+     - Aggressor writes of both values in the slice bench on the extracted column. The neighbouring column's WZ
+       lies behind that column's own vss track, so the slice no longer drives it.
      - slice, signed differential, five corners.
    * - R16
      - Benches could miss what their rows claim.
@@ -110,7 +113,7 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
    * - R17
      - A read-disabled cycle and a stale address can corrupt state.
      - High
-     - Replica and sae fire only on a read; the write pulse starts four long-channel stages after clk, past the
+     - Replica and sae fire only on a read; the write pulse starts two long-channel stages after clk, past the
        flops' clock-to-output.
      - pattern: a cycle with re low; writes to words 5 then 10 and 0 then 15 with the earlier word read back.
    * - S1
@@ -142,3 +145,49 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - Medium
      - Setup and hold at the pins and the flow's constraints come with the sequencer.
      - Not built yet (sequencer flow, pin timing).
+   * - T1
+     - The precharge races the read wordline. At tt the far end of RWL1 was at 0.9 V at 2.381 ns while pch_b
+       reached 1.5 V only at 2.431 ns, because both came from independent delay chains off rp.
+     - High
+     - The sixteen RWL drivers are inhibited by a NAND of the far end of pch_b and the inverted sae (read_enable),
+       and the replica wordline starts from a NAND of rp and the same far end. pch_b is driven by one inverter
+       from its NOR. The order holds by construction (doc/notes/precharge-rwl-race.md).
+     - slice prints pch_rwl_margin_ps; the project's row pch_rwl_margin holds it to 30 ps over 30 samples at
+       five corners.
+   * - T2
+     - The read pulse outlives the decision. RWL fell 594 ps after sae, the low bitline reached 0.14 V and the
+       selected cell's high node dipped to 1.74 V.
+     - Medium
+     - sae raises the RWL drivers' inhibit through read_enable, so RWL falls about 300 ps after sae.
+     - slice prints cell_dip_mv (printed, not judged).
+   * - T3
+     - No bench checked the sense amplifier's decision at the least differential, and sa_offset drove its inputs
+       through 2 kOhm, which restores the kickback.
+     - High
+     - slice compares the captured rdata with the stored word at the trimmed code and at code 1. sa_offset presets
+       its inputs with the real rbl_precharge and steps them through coupling capacitors, so they float while the
+       latch decides, and takes the offset from the bitlines themselves.
+     - The project's row slice_read (30 samples, five corners); sa_offset (30 samples, five corners).
+   * - T4
+     - pattern's WZ window gap was printed but judged by no row, and the whole-macro benches ran at 50 % duty.
+     - Medium
+     - The whole-macro stimulus runs at 45 % duty, the least that the macro is specified for.
+     - The project's row wz_window (at least 100 ps, pattern at five corners).
+   * - T5
+     - write_mc could pass a write that flips back, since the settle time is taken at the last entry into the band.
+     - Medium
+     - write_mc reads both storage nodes after each write.
+     - The project's row write_mc_final (30 samples at fs and ss).
+   * - T6
+     - The trim pick turns on a few millivolts: code 0 sat 1 to 11 mV below the 45 mV pass rule at every corner.
+     - Medium
+     - Each code's nominal differential is compared with the pass rule at every corner and crossing, and the
+       nearest is printed by trim/search.py and crossings/run.py.
+     - make trim and make crossings (recorded in README.md and doc/crossings.md).
+   * - T7
+     - The replica bitline swings below ground after each read (-0.11 V at code 2, -0.25 V at code 0, tt).
+     - Low
+     - Checked rather than mended. The swing follows sae, so it cannot move sae in that read, and RBLR is precharged
+       again long before the next. It was -0.05 V at ff and -0.11 V at tt and ss (schematic, nominal slice), far
+       from the forward bias of the junctions on RBLR.
+     - slice prints rblr_min_mv at every corner, and make crossings at the hot crossings.

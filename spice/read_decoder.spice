@@ -1,4 +1,4 @@
-.subckt read_decoder rp a0 a1 a2 a3
+.subckt read_decoder rp off a0 a1 a2 a3
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd vss
 * The rwl ports are the far ends of the row lines, where the cells hang.
@@ -34,22 +34,22 @@ xnand14 low2 high3 selb14 vdd vss dec_nand
 xnand15 low3 high3 selb15 vdd vss dec_nand
 
 * RWL DRIVERS
-xdrive0 selb0 vss rwl_near0 vdd vss wl_driver
-xdrive1 selb1 vss rwl_near1 vdd vss wl_driver
-xdrive2 selb2 vss rwl_near2 vdd vss wl_driver
-xdrive3 selb3 vss rwl_near3 vdd vss wl_driver
-xdrive4 selb4 vss rwl_near4 vdd vss wl_driver
-xdrive5 selb5 vss rwl_near5 vdd vss wl_driver
-xdrive6 selb6 vss rwl_near6 vdd vss wl_driver
-xdrive7 selb7 vss rwl_near7 vdd vss wl_driver
-xdrive8 selb8 vss rwl_near8 vdd vss wl_driver
-xdrive9 selb9 vss rwl_near9 vdd vss wl_driver
-xdrive10 selb10 vss rwl_near10 vdd vss wl_driver
-xdrive11 selb11 vss rwl_near11 vdd vss wl_driver
-xdrive12 selb12 vss rwl_near12 vdd vss wl_driver
-xdrive13 selb13 vss rwl_near13 vdd vss wl_driver
-xdrive14 selb14 vss rwl_near14 vdd vss wl_driver
-xdrive15 selb15 vss rwl_near15 vdd vss wl_driver
+xdrive0 selb0 off rwl_near0 vdd vss wl_driver
+xdrive1 selb1 off rwl_near1 vdd vss wl_driver
+xdrive2 selb2 off rwl_near2 vdd vss wl_driver
+xdrive3 selb3 off rwl_near3 vdd vss wl_driver
+xdrive4 selb4 off rwl_near4 vdd vss wl_driver
+xdrive5 selb5 off rwl_near5 vdd vss wl_driver
+xdrive6 selb6 off rwl_near6 vdd vss wl_driver
+xdrive7 selb7 off rwl_near7 vdd vss wl_driver
+xdrive8 selb8 off rwl_near8 vdd vss wl_driver
+xdrive9 selb9 off rwl_near9 vdd vss wl_driver
+xdrive10 selb10 off rwl_near10 vdd vss wl_driver
+xdrive11 selb11 off rwl_near11 vdd vss wl_driver
+xdrive12 selb12 off rwl_near12 vdd vss wl_driver
+xdrive13 selb13 off rwl_near13 vdd vss wl_driver
+xdrive14 selb14 off rwl_near14 vdd vss wl_driver
+xdrive15 selb15 off rwl_near15 vdd vss wl_driver
 
 * RWL LINES
 xline0 rwl_near0 rwl0 vss row_wire

@@ -1,6 +1,3 @@
-"""Types out the regular SPICE levels: spice/column.spice (sixteen cells on one set of bitlines) and
-spice/array.spice (sixteen columns, each column's WZ coupled into its right-hand neighbour)."""
-
 from pathlib import Path
 
 WORDS = BITS = 16
@@ -12,14 +9,12 @@ def header(name):
 
 
 def column():
-    lines = header("spice/column.spice") + [".subckt column", *ROWS, "+ d wz_en pch_b sae q wz wz_nb vdd vddwz vss", "", "* CELLS"]
-    lines += [f"xcell{k} rbl_cells rblb_cells wz_cells rwl{k} wwl{k} ws{k} vdd vss swdr_cell" for k in range(WORDS)]
+    lines = header("spice/column.spice") + [".subckt column", *ROWS, "+ d wz_en pch_b sae q wz vdd vddwz vss", "", "* CELLS"]
+    lines += [f"xcell{k} rbl rblb wz rwl{k} wwl{k} ws{k} vdd vss swdr_cell" for k in range(WORDS)]
     lines += ["", "* PERIPHERY",
               "xprecharge rbl rblb pch_b vdd rbl_precharge",
               "xwz d wz_en wz vdd vddwz vss wz_driver",
-              "xsense rbl rblb sae q vdd vss sense_amp", "",
-              "* WIRES",
-              "xwires rbl rbl_cells rblb rblb_cells wz wz_cells wz_nb vss column_wires"]
+              "xsense rbl rblb sae q vdd vss sense_amp"]
     return "\n".join(lines + ["", ".ends column", ""])
 
 
@@ -28,9 +23,7 @@ def array():
                                            "+ " + " ".join(f"d{j}" for j in range(BITS)), "+ " + " ".join(f"q{j}" for j in range(BITS)),
                                            "+ wz_en pch_b sae vdd vddwz vss", ""]
     for bit in range(BITS):
-        # The first column's left neighbour is the array's edge supply track.
-        left = f"wz{bit - 1}" if bit else "vss"
-        lines += [f"xcol{bit}", *ROWS, f"+ d{bit} wz_en pch_b sae q{bit} wz{bit} {left} vdd vddwz vss column"]
+        lines += [f"xcol{bit}", *ROWS, f"+ d{bit} wz_en pch_b sae q{bit} wz{bit} vdd vddwz vss column"]
     return "\n".join(lines + ["", ".ends array", ""])
 
 

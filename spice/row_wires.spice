@@ -1,10 +1,9 @@
 * ROW LINES
-* RWL, WWL and WS each cross the sixteen columns, about 64 um of metal 1. The cells hang on the far end.
+* RWL, WWL and WS cross the sixteen drawn columns on metal 3, 88 um. The extracted columns hold the lines'
+* capacitance but not their resistance, which is about 13 ohm.
 
 .subckt row_wire near far vss
-rline near far sky130_fd_pr__res_generic_m1 w=0.14 l=64
-cnear near vss 5f
-cfar far vss 5f
+rline near far sky130_fd_pr__res_generic_m3 w=0.33 l=88
 .ends row_wire
 
 * PREDECODE LINES

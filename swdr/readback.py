@@ -1,5 +1,3 @@
-"""Whole-macro readback: replays the pins into a behavioural memory and compares rdata, cycle by cycle."""
-
 import argparse
 import os
 import sys
@@ -84,7 +82,8 @@ def window_gap(waves, vdd, wz_names, window="pch_b"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Whole-macro readback: replays the pins into a behavioural memory "
+                                                 "and compares rdata, cycle by cycle")
     parser.add_argument("waves", help="wrdata file, relative to $SIGNOFF_DIR where that is set")
     parser.add_argument("--wz", nargs="*", default=[], help="WZ signals whose edges must stay out of the sensing window")
     parser.add_argument("--window", default="pch_b", help="the precharge control whose high phase is the sensing window")

@@ -3,6 +3,7 @@ import re
 
 THRESHOLD_MV = 45.0
 GUARD_MV = 100.0
+NEAR_MV = 20.0
 CODES = tuple(range(8))
 CORNERS = ("tt", "ss", "ff", "sf", "fs")  # in corner_index order
 
@@ -69,6 +70,33 @@ def guard_margin(dv):
     if code is None or code + 1 > CODES[-1]:
         return None
     return dv[code + 1]
+
+
+def code0_failing(least):
+    return [corner for corner in CORNERS if by_code(least, corner)[0] < THRESHOLD_MV]
+
+
+def guard_short(least):
+    """Corners whose guard code lies below GUARD_MV, or whose pick saturates."""
+    short = []
+    for corner in CORNERS:
+        margin = guard_margin(by_code(least, corner))
+        if margin is None or margin < GUARD_MV:
+            short.append(corner)
+    return short
+
+
+def rule_distance(dv):
+    """Code nearest the pass rule and its signed distance (mV), negative below the rule; the lower code on a tie."""
+    if len(dv) != len(CODES):
+        raise ValueError("need one figure for each of the %d codes" % len(CODES))
+    distances = [value - THRESHOLD_MV for value in dv]
+    code = min(CODES, key=lambda code: abs(distances[code]))
+    return code, distances[code]
+
+
+def near_rule(least):
+    return [corner for corner in CORNERS if abs(rule_distance(by_code(least, corner))[1]) <= NEAR_MV]
 
 
 def codes_spice(picks, generator):

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +8,7 @@ from swdr import readback
 from swdr.waves import WaveError, Waves, crossings, load
 
 VDD, PERIOD, STEP = 1.8, 5e-9, 1e-12
+GOOD = Path(__file__).parent / "cases" / "readback_good.txt"
 
 
 def ramp(time, edges, start=0.0):
@@ -72,6 +76,16 @@ def test_wrong_bit_and_lost_hold_are_errors():
     assert result.bits_checked == 3 * 16
 
 
+@pytest.mark.parametrize("level, data", [(0.35, 0x0001), (0.65, 0x0000)])
+def test_a_level_short_of_mid_supply_is_an_error(level, data):
+    cycles = [dict(we=1, waddr=4, wdata=data), dict(re=1, raddr=4), {}]
+    rises = [k * PERIOD + 1e-9 for k in range(4)]
+    waves, _ = macro(cycles, {0: [(rises[1] + 1e-9, level)]})
+    result = readback.check(waves, VDD)
+    assert result.errors == 2  # the read and the held cycle after it
+    assert result.misses == [(1, 0, data), (2, 0, data)]
+
+
 def test_same_word_read_and_write_is_refused():
     waves, _ = macro([dict(we=1, waddr=2, re=1, raddr=2), {}], {})
     with pytest.raises(WaveError, match="outside the specification"):
@@ -119,3 +133,52 @@ def test_main_fails_on_missing_signal(tmp_path, capsys):
     path.write_text("time vdd clk\n0 1.8 0\n1e-9 1.8 1.8\n2e-9 1.8 0\n")
     assert readback.main([str(path)]) == 1
     assert "error:" in capsys.readouterr().err
+
+
+# MAIN ON A WAVEFORM FILE
+# readback_good.txt is laid out as wrdata writes it with wr_singlescale and wr_vecnames. Word 3 gets 0x0005
+# and word 9 gets 0x0002, both are read, and the last cycle holds. Each rdata ramp lasts 400 ps, so that a
+# threshold away from mid-supply moves the access time by about 100 ps. Delays from clk to rdata at 50 %:
+# first read 1.2 ns (bit 0) and 1.9 ns (bit 2) rising, second read 1.1 ns (bit 1) rising, 1.5 ns (bit 0)
+# and 2.3 ns (bit 2) falling.
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_main_on_a_good_file(capsys):
+    assert readback.main([str(GOOD)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["errors"] == 0
+    assert found["bits_checked"] == 48
+    assert found["reads"] == 2
+    assert found["t_access_ns"] == pytest.approx(2.3, abs=1e-3)
+
+
+def test_main_counts_a_bit_resting_at_035_vdd(tmp_path, capsys):
+    lines = GOOD.read_text().splitlines()
+    column = lines[0].split().index("rdata2")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "%.8e" % (0.35 * float(row[column]))
+    weak = tmp_path / "weak.txt"
+    weak.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    assert readback.main([str(weak)]) == 0
+    out = capsys.readouterr().out
+    assert figures(out)["errors"] == 1
+    assert "miss: cycle 2 rdata2 expected 1" in out
+    assert figures(out)["t_access_ns"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_main_fails_on_a_truncated_file(tmp_path, capsys):
+    text = GOOD.read_text()
+    cut = tmp_path / "cut.txt"
+    cut.write_text(text[:len(text) // 2 - 100])  # ends inside a row
+    assert readback.main([str(cut)]) == 1
+    assert "columns where the header has" in capsys.readouterr().err
+    rows = text.splitlines()
+    early = tmp_path / "early.txt"
+    early.write_text(  # ends between rows, before the first read returns
+        "\n".join(row for row in rows if row.split()[0] == "time" or float(row.split()[0]) < 12e-9))
+    assert readback.main([str(early)]) == 1
+    assert "no access time" in capsys.readouterr().err

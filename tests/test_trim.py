@@ -1,3 +1,5 @@
+import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -88,6 +90,117 @@ def test_pick_saturates_and_flags():
 def test_pick_needs_eight_codes():
     with pytest.raises(ValueError):
         trim.pick([50, 60, 70])
+
+
+# SWEEP CHECKS
+
+def sweep(**rows):
+    """least for every corner: rows given by name, the rest well clear of every rule."""
+    clear = [200, 300, 400, 500, 600, 700, 800, 900]
+    return {(corner, code): value for corner in trim.CORNERS
+            for code, value in enumerate(rows.get(corner, clear))}
+
+
+@pytest.mark.parametrize("low, high", [("tt", "ff"), ("ff", "tt")])
+def test_code0_fails_below_45_mv_only(low, high):
+    least = sweep(**{low: [44.9] + [500] * 7, high: [45.0] + [500] * 7})
+    assert trim.code0_failing(least) == [low]
+
+
+def test_code0_failing_on_the_corner_cases():
+    assert trim.code0_failing(runs("trim_corners.txt")) == ["tt", "ss", "sf", "fs"]
+
+
+@pytest.mark.parametrize("short, enough", [("ss", "fs"), ("fs", "ss")])
+def test_guard_short_below_100_mv_only(short, enough):
+    least = sweep(**{short: [0, 50, 99.9, 300, 400, 500, 600, 700],
+                     enough: [0, 50, 100.0, 300, 400, 500, 600, 700]})
+    assert trim.guard_short(least) == [short]
+
+
+def test_guard_short_reads_the_guard_code_not_the_first_pass():
+    assert trim.guard_short(sweep(sf=[0, 150, 90, 300, 400, 500, 600, 700])) == ["sf"]
+    assert trim.guard_short(sweep(sf=[0, 50, 120, 30, 20, 10, 0, 0])) == []
+
+
+def test_guard_short_counts_a_saturated_pick():
+    assert trim.guard_short(sweep(ff=[0, 0, 0, 0, 0, 0, 0, 500])) == ["ff"]
+    assert trim.guard_short(sweep(ff=[-5] * 8)) == ["ff"]
+    assert trim.guard_short(runs("trim_corners.txt")) == ["sf", "fs"]
+
+
+def test_sweep_checks_need_every_code():
+    least = sweep()
+    del least[("sf", 6)]
+    for check in (trim.code0_failing, trim.guard_short, trim.near_rule):
+        with pytest.raises(ValueError, match="sf lacks codes"):
+            check(least)
+
+
+# DISTANCE FROM THE PASS RULE
+
+def test_rule_distance_below_and_above():
+    assert trim.rule_distance([0, 10, 40, 100, 200, 300, 400, 500]) == (2, pytest.approx(-5.0))
+    assert trim.rule_distance([0, 10, 52, 100, 200, 300, 400, 500]) == (2, pytest.approx(7.0))
+    assert trim.rule_distance([-400, -300, -200, -100, -50, -20, 0, 30]) == (7, pytest.approx(-15.0))
+    assert trim.rule_distance([130, 250, 380, 510, 640, 770, 900, 990]) == (0, pytest.approx(85.0))
+
+
+def test_rule_distance_takes_the_nearer_code_in_either_order():
+    assert trim.rule_distance([0, 48, 200, 300, 400, 41, 500, 600]) == (1, pytest.approx(3.0))
+    assert trim.rule_distance([0, 41, 200, 300, 400, 48, 500, 600]) == (5, pytest.approx(3.0))
+    assert trim.rule_distance([0, 41, 200, 300, 400, 50, 500, 600]) == (1, pytest.approx(-4.0))
+    assert trim.rule_distance([0, 50, 200, 300, 400, 41, 500, 600]) == (5, pytest.approx(-4.0))
+
+
+def test_rule_distance_tie_goes_to_the_lower_code():
+    assert trim.rule_distance([10, 20, 30, 60, 90, 150, 200, 250]) == (2, pytest.approx(-15.0))
+    assert trim.rule_distance([10, 20, 60, 30, 90, 150, 200, 250]) == (2, pytest.approx(15.0))
+
+
+def test_rule_distance_needs_eight_codes():
+    with pytest.raises(ValueError, match="8 codes"):
+        trim.rule_distance([40, 50, 60])
+
+
+@pytest.mark.parametrize("near, far", [("tt", "ss"), ("ss", "tt")])
+def test_near_rule_is_20_mv_inclusive_on_both_sides(near, far):
+    above = sweep(**{near: [0, 65.0, 300, 400, 500, 600, 700, 800], far: [0, 65.1, 300, 400, 500, 600, 700, 800]})
+    below = sweep(**{near: [0, 25.0, 300, 400, 500, 600, 700, 800], far: [0, 24.9, 300, 400, 500, 600, 700, 800]})
+    assert trim.near_rule(above) == [near]
+    assert trim.near_rule(below) == [near]
+
+
+def test_near_rule_on_the_corner_cases():
+    assert trim.near_rule(runs("trim_corners.txt")) == ["tt", "ss", "sf", "fs"]
+
+
+# SEARCH SCRIPT
+
+def search_module():
+    spec = importlib.util.spec_from_file_location("search", Path(__file__).parents[1] / "trim" / "search.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_search_prints_the_sweep_checks(tmp_path, monkeypatch, capsys):
+    search = search_module()
+    text = (CASES / "trim_corners.txt").read_text().splitlines()
+    monkeypatch.setattr(search, "simulate", lambda config, corner, samples, cores:
+                        "\n".join(line for line in text if line.split()[1] == corner))
+    monkeypatch.setattr(search, "ROOT", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["search.py"])
+    (tmp_path / "trim").mkdir()
+    assert search.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "| sf | 10 | 20 | 30 | 60 | 90 | 150 | 200 | 250 | 3 | 4 | 90 | code 2, -15 |" in lines
+    assert "| fs | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 50 | 7 | 7 (flagged) | saturated | code 7, +5 |" in lines
+    assert "| ff | 120 | 250 | 380 | 510 | 640 | 770 | 900 | 990 | 0 | 1 | 250 | code 0, +75 |" in lines
+    assert lines[-3:] == ["Code 0 below 45 mV at: tt, ss, sf, fs",
+                          "Guard code below 100 mV or saturated at: sf, fs",
+                          "Codes within 20 mV of the pass rule at: tt, ss, sf, fs"]
+    assert "corner_index 3 (sf): code 4" in (tmp_path / "trim" / "codes.spice").read_text()
 
 
 # TABLE

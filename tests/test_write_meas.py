@@ -48,7 +48,7 @@ RISES = [2 * NS + k * 5 * NS for k in range(5)]
 def write_port(leads=(200, 120, 300, 150, 250), gaps=(400, 250, 600), a_low=1.9, b_high=1.95, flips=True):
     """Word 6 gets 1, then word 9 gets 0, 1, 1, 0. leads (ps) per write, gaps (ps) for the written 1s,
     a_low and b_high (ns after the last rise) where the last write's storage nodes enter their bands."""
-    lines = {"ws6": [], "wwl6": [], "ws9": [], "wwl9": [], "xcol.wz_cells": []}
+    lines = {"ws6": [], "wwl6": [], "ws9": [], "wwl9": [], "wz": []}
     expected = {}
     for cycle, (rise, lead) in enumerate(zip(RISES, leads)):
         row = "6" if cycle == 0 else "9"
@@ -62,7 +62,7 @@ def write_port(leads=(200, 120, 300, 150, 250), gaps=(400, 250, 600), a_low=1.9,
         if cycle in (0, 2, 3):
             gap = gaps[(0, 2, 3).index(cycle)]
             wz_start = falling(wwl_end, 0.1 * VDD) + gap * PS - EDGE * 0.1
-            lines["xcol.wz_cells"] += [(ws_start, 0), (wz_start, VDD)]
+            lines["wz"] += [(ws_start, 0), (wz_start, VDD)]
     sources = {node: pwl(VDD if node.startswith(("ws", "xcol")) else 0, edges) for node, edges in lines.items()}
     a_start = RISES[4] + a_low * NS - EDGE * 0.9
     b_start = RISES[4] + b_high * NS - EDGE * 0.9

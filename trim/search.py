@@ -37,27 +37,30 @@ def main():
         least.update(trim.parse_runs(simulate(arguments.config, corner, arguments.samples, arguments.j)))
 
     # TABLE OF FIGURES
-    rows = ["| Corner | " + " | ".join("dv(%d)" % code for code in trim.CODES) + " | First pass | Pick | dv(pick) |",
-            "|---|" + "---|" * (len(trim.CODES) + 3)]
+    rows = ["| Corner | " + " | ".join("dv(%d)" % code for code in trim.CODES)
+            + " | First pass | Pick | dv(pick) | Nearest the rule (mV) |",
+            "|---|" + "---|" * (len(trim.CODES) + 4)]
     picks = {}
     for corner in trim.CORNERS:
         dv = trim.by_code(least, corner)
         picks[corner] = trim.pick(dv)
         first = trim.first_pass(dv)
         margin = trim.guard_margin(dv)
-        rows.append("| %s | %s | %s | %d%s | %s |" % (
+        nearest, distance = trim.rule_distance(dv)
+        rows.append("| %s | %s | %s | %d%s | %s | code %d, %+.0f |" % (
             corner, " | ".join("%.0f" % value for value in dv),
             "none" if first is None else first, picks[corner][0],
-            " (flagged)" if picks[corner][1] else "", "saturated" if margin is None else "%.0f" % margin))
+            " (flagged)" if picks[corner][1] else "", "saturated" if margin is None else "%.0f" % margin,
+            nearest, distance))
 
     # SWEEP CHECKS
-    code0_fails = [corner for corner in trim.CORNERS if trim.by_code(least, corner)[0] < trim.THRESHOLD_MV]
-    short = [corner for corner in trim.CORNERS
-             if trim.guard_margin(trim.by_code(least, corner)) is None
-             or trim.guard_margin(trim.by_code(least, corner)) < trim.GUARD_MV]
     rows.append("")
-    rows.append("Code 0 below %.0f mV at: %s" % (trim.THRESHOLD_MV, ", ".join(code0_fails) or "no corner"))
-    rows.append("Guard code below %.0f mV or saturated at: %s" % (trim.GUARD_MV, ", ".join(short) or "no corner"))
+    rows.append("Code 0 below %.0f mV at: %s"
+                % (trim.THRESHOLD_MV, ", ".join(trim.code0_failing(least)) or "no corner"))
+    rows.append("Guard code below %.0f mV or saturated at: %s"
+                % (trim.GUARD_MV, ", ".join(trim.guard_short(least)) or "no corner"))
+    rows.append("Codes within %.0f mV of the pass rule at: %s"
+                % (trim.NEAR_MV, ", ".join(trim.near_rule(least)) or "no corner"))
     print("\n".join(rows))
 
     if arguments.samples:

@@ -1,0 +1,36 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "crossings"))
+
+import run  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_table_rows_reads_every_row():
+    rows = run.table_rows(ROOT / "tests" / "fixtures" / "crossings_good")
+    assert len(rows) == 4
+    row, limit, worst, unit, where, least, greatest, status = rows[0]
+    assert limit == "at most 3.5" and worst == "2.1048" and unit == "ns" and where == "tt"
+    assert status == "met on the schematic"
+    assert rows[3][2] == "196.8" and rows[3][1] == "at least 100"
+
+
+def test_table_rows_refuses_a_short_row():
+    with pytest.raises(ValueError, match="unexpected row"):
+        run.table_rows(CASES / "crossings_garbled")
+
+
+def test_table_rows_without_a_table_is_none():
+    assert run.table_rows(CASES / "no_such_run") is None
+
+
+def test_every_crossing_names_a_known_process_and_index():
+    for name, corner in run.CORNERS.items():
+        assert corner["process"] in ("ss", "ff", "sf", "fs")
+        assert corner["index"] == ("tt", "ss", "ff", "sf", "fs").index(corner["process"]), name
+        assert 1.62 <= corner["vdd"] <= 1.98 and corner["temp"] in (0, 85)

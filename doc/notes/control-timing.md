@@ -9,5 +9,5 @@ The first whole-macro run at tt put pch_b high 2.3 ns after clk and WZ low 1.3 n
   multi-finger-bins.md).
 
 Fix: two long-channel stages for ck_late, two more for the read start (so that WZ of written 1s is still low before
-pch_b rises), and single-finger output devices. The pattern bench at tt now gives a read access of 2.0 ns with the
-least gap between a WZ edge and the sensing window at 288 ps (schematic).
+pch_b rises), and single-finger output devices. The pattern bench at tt then gave a read access of 2.0 ns with the
+least gap between a WZ edge and the sensing window at 288 ps (`signoff sim`, schematic, before the replica change).
