@@ -144,7 +144,7 @@ proc draw_swdr_cell {} {
         rect li 3.29 0.85 3.75 1.2
         rect li 3.75 1.03 4.72 1.2
         # Read bitline B
-        rect li 3.75 0.24 4.0 0.41
+        rect li 3.75 0.24 3.97 0.41
 
         # METAL 1
         mcon 0.46 0.28
@@ -160,7 +160,7 @@ proc draw_swdr_cell {} {
         mcon 5.085 0.95
         rect m1 2.63 0.88 5.20 1.02
         mcon 3.885 0.325
-        rect m1 3.77 0.19 4.44 0.46
+        rect m1 3.77 0.255 4.41 0.395
         mcon 3.58 2.07
         rect m1 3.465 2.0 3.695 $height
         rect m1 3.465 2.2 4.04 $height
@@ -189,6 +189,15 @@ proc draw_swdr_cell {} {
         via1 4.69 1.33
         via2 4.68 0.945
         rect m2 4.54 0.945 4.82 1.33
+
+        # READ BITLINE BALANCE
+        # MN6 reaches its track through a jog that MN5, under its own track, does not need. The jog
+        # is repeated on MN5's drain and a plate is added beside the rbl track, its height set on the
+        # extracted column, so that the sense amplifier sees equal wiring on rbl and rblb.
+        rect m1 0.59 0.255 1.34 0.395
+        via1 1.21 0.325
+        rect m2 0.56 0.195 1.34 0.455
+        rect m2 0.56 1.15 1.34 1.415
 
         # TRACKS AND LINES
         foreach {net x} $tracks {
