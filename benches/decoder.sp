@@ -192,7 +192,7 @@ cline_rwl15 rwl15 0 35f
 xany_load wwl_any 0 0 0 vdd vdd any_load sky130_fd_sc_hd__or2_1
 
 
-.tran 10p 87n
+.tran 25p 87n
 .save vdd clk waddr0 waddr1 waddr2 waddr3 raddr0 raddr1 raddr2 raddr3 wp rp wa0 wa1 wa2 wa3 ra0 ra1 ra2 ra3 ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl_any
 
 .control

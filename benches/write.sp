@@ -16,7 +16,7 @@ xwa3pin swa3 0 0 vstim vstim waddr3 sky130_fd_sc_hd__buf_2
 vwd swd 0 pwl(0 {vdd} 4.45n {vdd} 4.55n 0 9.45n 0 9.55n {vdd} 19.45n {vdd} 19.55n 0)
 xwdpin swd 0 0 vstim vstim wdata sky130_fd_sc_hd__buf_2
 
-.tran 10p 27n
+.tran 20p 27n
 .save v(ws6) v(wwl6) v(ws9) v(wwl9) v(wz) v(xcol.xcell6.a) v(xcol.xcell9.a) v(xcol.xcell9.b)
 
 * WS BEFORE WWL, EVERY WRITE

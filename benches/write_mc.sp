@@ -15,7 +15,7 @@ xwa3pin swa3 0 0 vstim vstim waddr3 sky130_fd_sc_hd__buf_2
 vwd swd 0 pwl(0 {vdd} 4.45n {vdd} 4.55n 0)
 xwdpin swd 0 0 vstim vstim wdata sky130_fd_sc_hd__buf_2
 
-.tran 10p 12n
+.tran 20p 12n
 .save v(wwl9) v(xcol.xcell9.a) v(xcol.xcell9.b)
 
 * 1-TO-0 SETTLE

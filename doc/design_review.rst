@@ -84,7 +84,7 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - Read access at ss assumed a fast register, and CI time was short of its own rate.
      - Medium
      - Registers budgeted at 0.75 ns at ss; whole-macro runs held to 12 cycles (20 at typical). A whole-macro run
-       peaks at about 4.7 GB, over the plan's 2 GB, so signoff runs four at a time; the bound stays on the open list.
+       peaks at about 4.7 GB, over our budget of 2 GB, so signoff runs four at a time; the bound stays on the open list.
      - pattern at five corners and at ss with code 7 (recorded); CI wall time recorded in the README.
    * - R13
      - A minimum N4 cannot write a 0 within 1.5 ns when cold.

@@ -6,15 +6,17 @@ written 0, a tail NMOS under one inverter that write-select (WS) turns off befor
 a differential read port with its own read wordline (RWL). Because descriptor and header words are mostly zeros, most
 written bits leave WZ at rest and cost almost no write energy.
 
-Every device in the macro is `sky130_fd_pr__nfet_01v8` or `pfet_01v8`, for 1.62 to 1.98 V and 0 to 85 C. Leaf cells
-are xschem schematics in `cells/`; the levels above are SPICE subcircuits in `spice/`. Kit standard cells appear only
-in the testbenches, as pin drivers and as the load on `rdata`.
+Every transistor in the macro is a `sky130_fd_pr__nfet_01v8` or `pfet_01v8`, for 1.62 to 1.98 V and 0 to 85 C. Leaf
+cells are xschem schematics in `cells/`, and the levels above are SPICE subcircuits in `spice/`. One column (sixteen
+cells, read precharge, WZ driver and sense amplifier) is drawn in Magic by `layout/column.tcl`, and every bench that
+holds a column simulates its extracted netlist. Kit standard cells appear only in the testbenches, as pin, strobe and
+clock drivers, and as the flops and inverters that load `rdata` and `q`.
 
 ```
  clk we waddr wdata          clk re raddr                     trim[2:0]
    |   |    |    |             |   |    |                          |
  [registers, write_ctrl]     [registers, read_ctrl]--pch_b--+     |
-   |  wp        |               |  rp                        |     |
+   |  wp        |               |  rp   [read_enable]        |     |
  [write_decoder]|             [read_decoder]         [replica_timer: replica RWL, 16 replica cells,
   WS[15:0] WWL[15:0]           RWL[15:0]              RBLR, trimmed load, detector] --sae--+
    |        |  wz_en             |                                                        |
@@ -50,13 +52,34 @@ the far end of WWL is low. WZ of every column that writes a 1 falls as soon as t
 restored only after an OR of the sixteen far-end WWLs is low, so a written 1 cannot be written back to 0 by an early
 WZ.
 
-The read pulse starts two long-channel stages after `ck_late`, after WZ of written 1s is low. It releases the
-precharge, drives RWL through the read decoder and, in parallel, the replica wordline of the replica timer. The
-replica bitline (RBLR) is a column of sixteen replica cells, all storing the slower read state and all read at once,
-plus a load of 0 to 7 units set by `trim`. RBLR falls sixteen times faster than a bitline, and its detector fires
-`sae` into the sixteen StrongARM sense amplifiers. `sae` ends the read pulse, so
-RWL falls and the precharge returns once the sense amplifiers have resolved. With `re` low no read pulse starts,
-neither the replica nor `sae` fires, and `rdata` holds.
+The read pulse starts two long-channel stages after `ck_late`, after WZ of written 1s is low, and releases the
+precharge through a NOR and one driver stage. The read decoder selects the row in parallel, but the sixteen RWL
+drivers are held off by `read_enable` until the far end of `pch_b`, brought back from the last column, has risen. The
+replica wordline starts from a NAND of the read pulse and the same far end, so the replica and the array wait for the
+same release. The replica bitline (RBLR) is a column of sixteen replica cells, all storing the slower read state and
+all read at once, plus a load of 0 to 7 units set by `trim`. RBLR falls sixteen times faster than a bitline, and its
+detector fires `sae` into the sixteen StrongARM sense amplifiers. `sae` raises the RWL drivers' inhibit at once, so
+RWL falls about 300 ps after the decision, and it ends the read pulse, after which the precharge returns. With `re`
+low no read pulse starts, neither the replica nor `sae` fires, and `rdata` holds.
+
+## Layout
+
+The drawn column is 5.52 um wide and 70.98 um tall (391.8 um2). The SWDR cell is 5.52 by 2.52 um, drawn once from
+the kit's device generators and placed sixteen times, mirrored on odd rows so that pairs share a vss rail. Below the
+array sit the read precharge (3.81 um), the sense amplifier (16.05 um) and the WZ driver (10.80 um). Five metal 2
+tracks run down the column: rbl, vss, WZ, vss and rblb, so a supply track lies between WZ and each read bitline. RWL,
+WWL, WS and vdd cross each cell on metal 3, and pch_b, sae, wz_en, vddwz and the rails cross the periphery on metal 1,
+so that columns abut at a pitch of 5.52 um. The sense amplifier's input pair, latch pairs and precharge pairs are
+mirrored about the column's centre line, and rbl and rblb carry 16.0 fF of wiring each in the extraction.
+
+![drawn column](doc/column.png)
+
+`doc/column.png` is made by `doc/column_plot.py` from `build/layout/column.gds`. The column passes the kit's KLayout
+DRC deck, Magic's full rules and LVS in `signoff/swdr_column.toml`, and a slip in the cell script (N4's via on the vss
+shield track, `tests/faults/n4_via_on_shield.patch`) fails its LVS. The extraction is capacitance only. What stays
+estimated in `spice/` is the resistance of the row lines across the array (88 um of metal 3), the control lines from
+the control block to the first column and the return of pch_b, the predecode lines, and the replica timer's own
+wordline and bitline wires, which are not drawn.
 
 ## Results
 
@@ -134,15 +157,17 @@ holds about 4.7 GB, which is over the plan's bound of 2 GB (on the open list). T
 limit the benches use now, a cycle takes about 126 time points, and the 20-cycle checkerboard took 803 s of CPU
 (2,556 accepted time points) in a `signoff sim` run that shared the machine with other simulations.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells, xschem |
 | spice/ | column, decoders, array, top level and wire estimates; `spice/regular.py` types out the column and the array |
+| layout/ | Magic Tcl scripts of the drawn column, one for each block and `column.tcl` to assemble them |
 | benches/ | ngspice decks, one for each bench; `benches/stimulus.py` types out the whole-macro pin stimulus |
-| swdr/ | Python measurements: waveform reading, readback checker, decoder check, trim pick |
+| swdr/ | Python measurements: waveform reading, readback checker, decoder check, trim pick and sweep checks |
 | trim/ | the trim search and its generated code table |
-| signoff/ | sign-off configuration, the locked limits, and the open list |
-| tests/ | pytest tests; `tests/cases/` holds test inputs we wrote, `tests/fixtures/` any taken from elsewhere (none yet), `tests/faults/` the planted faults |
-| doc/ | design review table and notes on design failures |
+| crossings/ | the crossing runs behind `make crossings` |
+| signoff/ | the two sign-off configurations, the locked limits, and the open list |
+| tests/ | pytest tests; `tests/cases/` holds test inputs we wrote, `tests/fixtures/` a results table that `signoff sim` wrote, `tests/faults/` the planted faults |
+| doc/ | design review table, notes on design failures, the crossing table and the column plot |

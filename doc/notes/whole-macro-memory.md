@@ -8,6 +8,6 @@ as a model card, with mismatch terms that depend on the instance's W, L and mult
 builds the cards again for each instance, though the ngspice source was not read to confirm it. The macro has about
 4,100 devices and its testbench another 570.
 
-`make signoff` runs signoff with four cores, which keeps four whole-macro runs within 24 GB. The plan's bound of
+`make signoff` runs signoff with four cores, which keeps four whole-macro runs within 24 GB. Our own budget of
 2 GB for each whole-macro run is not met and stays on the open list. At 1 MB a device it would take fewer than 2,000
 devices, and the models are the kit's.
