@@ -181,13 +181,16 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
    * - T6
      - The trim pick turns on a few millivolts: code 0 sat 1 to 11 mV below the 45 mV pass rule at every corner.
      - Medium
-     - Each code's nominal differential is compared with the pass rule at every corner and crossing, and the
-       nearest is printed by trim/search.py and crossings/run.py.
+     - With the read wordline gated by the precharge (T1) and the extracted column, code 0 gives 111 to 127 mV at the
+       five corners and 93 to 124 mV at the crossings, so the nearest code lies 66 to 82 mV above the pass rule at the
+       corners and 48 to 79 mV above it at the crossings. Every corner picks code 1 (189 to 252 mV). trim/search.py
+       and crossings/run.py print the nearest code and its distance.
      - make trim and make crossings (recorded in README.md and doc/crossings.md).
    * - T7
      - The replica bitline swings below ground after each read (-0.11 V at code 2, -0.25 V at code 0, tt).
      - Low
-     - Checked rather than mended. The swing follows sae, so it cannot move sae in that read, and RBLR is precharged
-       again long before the next. It was -0.05 V at ff and -0.11 V at tt and ss (schematic, nominal slice), far
-       from the forward bias of the junctions on RBLR.
-     - slice prints rblr_min_mv at every corner, and make crossings at the hot crossings.
+     - Checked rather than mended. The swing comes after sae, so it cannot move sae in that read, and RBLR is
+       precharged again long before the next. With the extracted column the least RBLR was -0.19 V at the trimmed
+       code (ff with high RC at 85 C, 30 samples) and -0.28 V over all eight codes (same crossing, nominal sweep),
+       short of the forward bias of the junctions on RBLR (make crossings, rblr_min_mv in the slice runs' logs).
+     - slice prints rblr_min_mv at every corner.

@@ -36,9 +36,9 @@ clock drivers, and as the flops and inverters that load `rdata` and `q`.
 | wdata | in | 16 | write data, registered at clk rise |
 | re, raddr | in | 1, 4 | read enable and word, registered at clk rise |
 | rdata | out | 16 | read data, held until the next read |
-| trim | in | 3 | sense-timing code, static; 0 is fastest |
+| trim | in | 3 | sense-timing code, static, with 0 the fastest |
 | vdd, vss | supply | | core supply and ground |
-| vddwz | supply | | WZ driver supply, tied to vdd outside; a pin of its own so that its energy can be measured |
+| vddwz | supply | | WZ driver supply, tied to vdd outside, with a pin of its own so that its energy can be measured |
 
 A read and a write to the same word in one cycle are outside the specification. The testbench checker refuses such a
 stimulus.
@@ -47,7 +47,7 @@ stimulus.
 
 The clock buffer drives 26 input flops. Two long-channel stages after the clock edge (`ck_late`, past the flops'
 clock-to-output) the write pulse enters the a1/a0 predecoder, so a stale address never reaches a row. In the written
-row WS falls first; each WWL driver is enabled from the far end of its own WS line, and WS cannot return high until
+row WS falls first. Each WWL driver is enabled from the far end of its own WS line, and WS cannot return high until
 the far end of WWL is low. WZ of every column that writes a 1 falls as soon as the write pulse starts, and it is
 restored only after an OR of the sixteen far-end WWLs is low, so a written 1 cannot be written back to 0 by an early
 WZ.
@@ -83,91 +83,111 @@ wordline and bitline wires, which are not drawn.
 
 ## Results
 
-Every figure below comes from the schematic netlists, since no layout is drawn yet. Unless a line says otherwise it
-is from the CI run of `signoff run signoff/swdr16x16.toml` on a clean clone (2026-12-24), with the trim at the code in
-`trim/codes.spice` (code 2 at every corner). Mismatch rows give the least or the stated statistic of their samples.
+Unless a line says otherwise, every figure below is from the CI run of `.ci/run` on a clean clone of commit 5701407
+(2026-12-24), with the trim at the code in `trim/codes.spice` (code 1 at every corner). Benches that hold a column
+(slice, write, write_mc, wz_energy, pattern, checkerboard, fast) simulate the extracted drawn column, with the rest of
+the macro as schematics with wire estimates. signoff's table labels these rows "schematic", because the periphery
+outside the column is not drawn. snm, sa_offset and decoder hold no column and are schematic. Mismatch rows give the
+least, or the stated statistic, of their samples at each corner. The spread runs from the best corner to the worst.
 
-| Row | Limit | Result | Worst at |
-|---|---|---|---|
-| read_access, clk to rdata | at most 3.5 ns | 2.82 ns | ss |
-| bitline_diff, after trim, 30 samples | at least 100 mV | 272 mV | ff |
-| bitline_diff_midcode, code 4 (reported) | at least 100 mV | 583 mV | fs |
-| read_snm, 40 samples | at least 100 mV | 217 mV | sf |
-| write_1to0 | at most 1.5 ns | 0.73 ns | ss |
-| wz_energy_ratio | at most 0.25 | 0.113 | tt |
-| function_tt, checkerboard and inverse | 0 errors | 0 errors | tt |
-| function_tt_coverage | at least 256 bits | 304 bits | tt |
-| power | at most 3 mW | 2.10 mW | tt |
-| function, pattern at five corners | 0 errors | 0 errors | every corner |
-| function_coverage | at least 128 bits | 176 bits | every corner |
-| fmax_300 (stretch) | 0 errors | 0 errors | tt |
-| model_access, model_trim_code, acwp, sequencer, sequencer_reset, flow rows | | not built yet | |
+| Row | Bench | Limit | Spread over corners | Worst at |
+|---|---|---|---|---|
+| read_access, clk to rdata | pattern | at most 3.5 ns | 1.78 to 3.24 ns | ss |
+| bitline_diff, after trim, 30 samples | slice | at least 100 mV | 233 to 172 mV | ff |
+| bitline_diff_midcode, code 4 (reported) | slice | at least 100 mV | 684 to 534 mV | fs |
+| read_snm, 40 samples | snm | at least 100 mV | 275 to 217 mV | sf |
+| write_1to0 | write | at most 1.5 ns | 0.18 to 0.93 ns | ss |
+| wz_energy_ratio | wz_energy | at most 0.25 | 0.080 | tt |
+| function_tt, checkerboard and inverse | checkerboard | 0 errors | 0 errors | tt |
+| function_tt_coverage | checkerboard | at least 256 bits | 304 bits | tt |
+| power | checkerboard | at most 3 mW | 2.45 mW | tt |
+| function, pattern at five corners | pattern | 0 errors | 0 errors | every corner |
+| function_coverage | pattern | at least 128 bits | 176 bits | every corner |
+| fmax_300 (stretch) | fast | 0 errors | 0 errors | tt |
+| model_access, model_trim_code, acwp, sequencer, sequencer_reset, flow rows | | | not built yet | |
+
+The drawn column has its own configuration, `signoff/swdr_column.toml`, which ended SIGNOFF PASS in the same run:
+zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 162 devices, 199.8 fF of
+extracted wiring, and column_function (column bench, 1-to-0 and 0-to-1 writes read back with the other words holding
+the opposite value) with 0 errors at five corners. The planted layout fault was caught by LVS.
 
 Rows of the project's own:
 
-| Row | Limit | Result | Worst at |
-|---|---|---|---|
-| decoder_rows, wrong or missing far-end pulses | 0 | 0 | every corner |
-| decoder_ws_lead | at least 50 ps | 77 ps | ff |
-| ws_lead, write bench | at least 50 ps | 78 ps | ff |
-| wz_after_wwl | at least 0 ps | 439 ps | ff |
-| write_patterns, write_hold | 0 errors | 0 errors | every corner |
-| write_1to0_mismatch, mean plus 3 sigma of 30 | at most 1.5 ns | 0.96 ns | ss |
-| sa_offset, sigma of 30 | at most 15 mV | 11.0 mV | ff |
-| trim_guard, differential at code 1, 30 samples | at least 100 mV | 119 mV | ff |
+| Row | Bench | Limit | Spread over corners | Worst at |
+|---|---|---|---|---|
+| decoder_rows, wrong or missing far-end pulses | decoder | 0 | 0 | every corner |
+| decoder_ws_lead | decoder | at least 50 ps | 182 to 72 ps | ff |
+| ws_lead | write | at least 50 ps | 177 to 73 ps | ff |
+| wz_after_wwl | write | at least 0 ps | 950 to 474 ps | ff |
+| write_patterns, write_hold | write | 0 errors | 0 errors | every corner |
+| write_1to0_mismatch, mean plus 3 sigma of 30 | write_mc | at most 1.5 ns | 1.16 (fs) and 1.19 ns (ss) | ss |
+| write_mc_final, 30 samples | write_mc | 0 errors | 0 errors | fs and ss |
+| sa_offset, sigma of 30 | sa_offset | at most 15 mV | 8.2 to 9.6 mV | ff |
+| trim_guard, differential at code 1, 30 samples | slice | at least 100 mV | 233 to 172 mV | ff |
+| pch_rwl_margin, 30 samples | slice | at least 30 ps | 143 to 41 ps | ff |
+| slice_read, captured rdata, 30 samples | slice | 0 errors | 0 errors | every corner |
+| wz_window, pattern at 45 % duty | pattern | at least 100 ps | 235 to 106 ps | ff |
 
-The trim search (`make trim`, nominal slice at each corner, schematic) gives the bitline differential at sae for each
-code, in mV:
+The trim search (`make trim`, nominal slice at each corner, extracted column) gives the bitline differential at sae
+for each code, in mV:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Pick |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 44 | 179 | 376 | 571 | 788 | 973 | 1152 | 1298 | 2 |
-| ss | 43 | 210 | 439 | 646 | 873 | 1051 | 1057 | 981 | 2 |
-| ff | 38 | 131 | 288 | 452 | 641 | 812 | 983 | 1138 | 2 |
-| sf | 40 | 177 | 367 | 553 | 758 | 929 | 1084 | 1202 | 2 |
-| fs | 34 | 148 | 311 | 466 | 642 | 793 | 947 | 1084 | 2 |
+| tt | 127 | 229 | 376 | 521 | 685 | 829 | 975 | 1107 | 1 |
+| ss | 124 | 252 | 420 | 576 | 749 | 739 | 692 | 643 | 1 |
+| ff | 113 | 189 | 303 | 423 | 563 | 692 | 824 | 948 | 1 |
+| sf | 111 | 215 | 353 | 489 | 642 | 775 | 852 | 837 | 1 |
+| fs | 113 | 202 | 322 | 439 | 571 | 687 | 808 | 920 | 1 |
 
-Code 0 fails the 45 mV pass rule at every corner, and the code after the first pass is picked. At ss the second read's
-differential saturates above code 5. With the trim forced to 7, the pattern bench (`signoff sim`, schematic) reads
-without error at ss, ff and sf, with read access of 3.24, 1.75 and 2.82 ns and at least 161 ps between a WZ edge and
-the sensing window.
+Code 0 passes the 45 mV pass rule by 66 to 82 mV at every corner, so every corner picks code 1, and no code lies
+within 20 mV of the rule. At ss and sf the second read's differential falls again above code 4 or 5, because the
+bitline has by then discharged most of the way. The read wordline now waits for the precharge, which made the
+replica's lead over RWL shorter and code 0 slower than in the first whole macro (doc/notes/precharge-rwl-race.md).
+
+`make crossings` runs the block benches at six crossings of process, supply, temperature and passives (slow and
+cold, fast and hot at 1.62 V, the skewed processes at the other temperature, and high or low RC against fast or slow
+transistors). Every row held at every crossing, and code 0 stayed at least 48 mV above the pass rule. The table,
+failures included, is in doc/crossings.md.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 
 ## Building and testing
 
-The project needs `signoff`, the machine's sign-off command, together with xschem, ngspice and the sky130A kit under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
-check that failed is on the open list, `signoff/pending`, which `make test` prints at the end.
+The project needs `signoff`, the machine's sign-off command, together with xschem, ngspice, Magic and the sky130A kit
+under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+every check that failed is on the open list, `signoff/pending`, which `make test` prints at the end.
 
 ```
 make sim     # the whole macro at tt: checkerboard and its inverse, printing errors, access time and power
-make test    # pytest, then signoff run signoff/swdr16x16.toml, then the open list
+make test    # pytest, then signoff run on signoff/swdr_column.toml and signoff/swdr16x16.toml, then the open list
 ```
 
-Other targets: `make netlists` (xschem to `build/netlists/`), `make generated` (regenerates the typed-out SPICE and
-the bench stimulus and checks that they match the committed files), `make trim` (the transistor-level trim search
-over the eight codes at each corner, which writes `trim/codes.spice`; outside CI). CI runs `.ci/run`, which installs
-what it uses and calls `make test`.
+Other targets are `make netlists` (xschem to `build/netlists/`), `make layout` (the column in Magic, to
+`build/layout/column.gds`), `make generated` (regenerates the typed-out SPICE and the bench stimulus and checks that
+they match the committed files), `make trim` (the trim search over the eight codes at each corner, which writes
+`trim/codes.spice`) and `make crossings` (about four hours of CPU). The last two run outside CI. CI runs `.ci/run`,
+which installs what it uses and calls `make test`.
 
-The CI run on a clean clone (`.ci/run`, empty HOME, 8 cores) took 48 minutes of wall time on 2026-12-24 and ended
-SIGNOFF OPEN, with only the model, sequencer and flow rows open. signoff runs on four cores because each whole-macro run
-holds about 4.7 GB, which is over the plan's bound of 2 GB (on the open list). The first whole-macro run (pattern,
-12 cycles at tt) took 6,355 time points, 530 a cycle, and 22 minutes of CPU at a 10 ps step limit. With the 50 ps
-limit the benches use now, a cycle takes about 126 time points, and the 20-cycle checkerboard took 803 s of CPU
-(2,556 accepted time points) in a `signoff sim` run that shared the machine with other simulations.
+The CI run of commit 5701407 on a clean clone (`.ci/run`, empty HOME, 8 cores) took 6,944 s of user CPU time
+(1.93 hours) and 30.6 minutes of wall time, and ended SIGNOFF PASS for swdr_column and SIGNOFF OPEN for swdr16x16,
+with only the model, sequencer and flow rows open. For its first 16 minutes it shared the machine with the crossing
+runs. signoff runs on four cores because each whole-macro run holds about 4.7 GB, over our own budget of 2 GB (on the
+open list). Both configurations use ngspice's KLU solver. Before the switch, pattern at tt gave a read access of
+1.9342 ns with KLU and 1.9314 ns without (0.14 %) in 159 s of CPU against 371 s, and the slice at tt gave 371.38 and
+371.00 mV at code 1 (0.1 %). The slice and sa_offset step at 20 ps, write and write_mc at 20 ps and the decoder at
+25 ps. Each of these changed its figures by less than 1 % at tt or ss in `signoff sim` runs with both steps.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells, xschem |
-| spice/ | column, decoders, array, top level and wire estimates; `spice/regular.py` types out the column and the array |
+| spice/ | column, decoders, array, top level and wire estimates, with `spice/regular.py`, which types out the column and the array |
 | layout/ | Magic Tcl scripts of the drawn column, one for each block and `column.tcl` to assemble them |
-| benches/ | ngspice decks, one for each bench; `benches/stimulus.py` types out the whole-macro pin stimulus |
+| benches/ | ngspice decks, one for each bench, with `benches/stimulus.py`, which types out the whole-macro pin stimulus |
 | swdr/ | Python measurements: waveform reading, readback checker, decoder check, trim pick and sweep checks |
 | trim/ | the trim search and its generated code table |
 | crossings/ | the crossing runs behind `make crossings` |
 | signoff/ | the two sign-off configurations, the locked limits, and the open list |
-| tests/ | pytest tests; `tests/cases/` holds test inputs we wrote, `tests/fixtures/` a results table that `signoff sim` wrote, `tests/faults/` the planted faults |
+| tests/ | pytest tests, with test inputs we wrote in `tests/cases/`, a results table that `signoff sim` wrote in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | doc/ | design review table, notes on design failures, the crossing table and the column plot |
