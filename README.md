@@ -168,10 +168,11 @@ they match the committed files), `make trim` (the trim search over the eight cod
 `trim/codes.spice`) and `make crossings` (about four hours of CPU). The last two run outside CI. CI runs `.ci/run`,
 which installs what it uses and calls `make test`.
 
-The CI run of commit 5701407 on a clean clone (`.ci/run`, empty HOME, 8 cores) took 6,944 s of user CPU time
-(1.93 hours) and 30.6 minutes of wall time, and ended SIGNOFF PASS for swdr_column and SIGNOFF OPEN for swdr16x16,
-with only the model, sequencer and flow rows open. For its first 16 minutes it shared the machine with the crossing
-runs. signoff runs on four cores because each whole-macro run holds about 4.7 GB, over our own budget of 2 GB (on the
+The CI run of commit f92967c on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing else running) took 6,989 s of
+user CPU time (1.94 hours) and 30.9 minutes of wall time, and ended SIGNOFF PASS for swdr_column and SIGNOFF OPEN for
+swdr16x16, with only the model, sequencer and flow rows open. Its figures equal those of the run of 5701407 above,
+since the later commit only moved the periphery's layout helpers into one file (the extracted netlist is
+byte-identical) and changed documents. signoff runs on four cores because each whole-macro run holds about 4.7 GB, over our own budget of 2 GB (on the
 open list). Both configurations use ngspice's KLU solver. Before the switch, pattern at tt gave a read access of
 1.9342 ns with KLU and 1.9314 ns without (0.14 %) in 159 s of CPU against 371 s, and the slice at tt gave 371.38 and
 371.00 mV at code 1 (0.1 %). The slice and sa_offset step at 20 ps, write and write_mc at 20 ps and the decoder at

@@ -4,7 +4,7 @@ The replica bitline first waited for the column precharge, which stayed on until
 came late and the bitline differential at code 0 was about 780 mV. RBLR is now released by rp through a series PMOS
 pair with pch_b, the decoder stages ahead of the last two wordline driver stages were dropped from the replica
 wordline, and the detector PMOS was widened. At ss sae also stayed high into the next read, because the detector's
-weak pull-down was slow; a NOR of rp and pch_b now clears the detector while RBLR precharges.
+weak pull-down was slow. A NOR of rp and pch_b now clears the detector while RBLR precharges.
 
 That still left 381 to 438 mV at code 0 at every corner, so every corner picked code 1 and the trim was inert. Probing
 the tt slice showed why. The detector only trips once RBLR is down to about 0.7 V, because the PMOS threshold is near
