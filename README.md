@@ -175,8 +175,10 @@ since the later commit only moved the periphery's layout helpers into one file (
 byte-identical) and changed documents. signoff runs on four cores because each whole-macro run holds about 4.7 GB, over our own budget of 2 GB (on the
 open list). Both configurations use ngspice's KLU solver. Before the switch, pattern at tt gave a read access of
 1.9342 ns with KLU and 1.9314 ns without (0.14 %) in 159 s of CPU against 371 s, and the slice at tt gave 371.38 and
-371.00 mV at code 1 (0.1 %). The slice and sa_offset step at 20 ps, write and write_mc at 20 ps and the decoder at
-25 ps. Each of these changed its figures by less than 1 % at tt or ss in `signoff sim` runs with both steps.
+371.00 mV at code 1 (0.1 %). The slice, write and write_mc step at 20 ps and the decoder at 25 ps, which changed
+their figures by less than 1 % at tt or ss in `signoff sim` runs with both steps. sa_offset steps at 20 ps and ramps
+over 60 cycles each way instead of 100. Over four samples at tt its least and greatest offsets moved by up to 0.8 mV,
+about one step of the ramp at the amplifier's input.
 
 ## Repository
 
