@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 STIMULUS := benches/pattern_stimulus.spice benches/checkerboard_stimulus.spice benches/fast_stimulus.spice
 
-.PHONY: all netlists layout generated sim test pytest signoff trim crossings deps clean
+.PHONY: all netlists layout generated sim test pytest signoff model-params trim trim-search sequencer crossings deps clean
 all: netlists layout generated
 
 # NETLISTS
@@ -71,8 +71,23 @@ test: pytest
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-trim: all
+# TRIM TABLE AND MODEL FITS
+# Outside CI. The model bench's fit at each corner is kept for the sequencer's bench, and the sequencer's pick on
+# each fit becomes the committed trim table. trim-search repeats the pick on transistors, into build/trim.
+model-params: all
+	for corner in tt ss ff sf fs; do \
+	  signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	  cp build/signoff/swdr16x16.sim.model/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
+	done
+
+trim:
+	$(PYTHON) model/picks.py
+
+trim-search: all
 	$(PYTHON) trim/search.py
+
+sequencer:
+	$(PYTHON) tb/run_sequencer.py
 
 # Outside CI: about four hours of CPU.
 crossings: all

@@ -3,9 +3,13 @@ import os
 import sys
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from .waves import WaveError, crossings, load, value_at
 
 WORDS, BITS, ADDRESS_BITS = 16, 16, 4
+INPUTS = ["we", "re"] + [f"{bus}{bit}" for bus in ("waddr", "raddr") for bit in range(ADDRESS_BITS)] + [
+    f"wdata{bit}" for bit in range(BITS)]
 
 
 @dataclass
@@ -67,6 +71,55 @@ def check(waves, vdd):
     return result
 
 
+def pin_timing(waves, vdd, pins=INPUTS):
+    """Least setup and least hold that the input pins had around every clk rise, 50 % crossings at the pins.
+
+    Setup runs from a pin's last crossing before a rise to the rise, and hold from the rise to its first crossing
+    after. Each figure comes back with the pin and the cycle (the rise's index) where it is least."""
+    rises = crossings(waves.time, waves["clk"], vdd / 2, "rise")
+    if not rises:
+        raise WaveError("no clock rise at the pin, so pin setup and hold are not measured")
+    setup, hold = (float("inf"), None, None), (float("inf"), None, None)
+    for pin in pins:
+        edges = np.array(crossings(waves.time, waves[pin], vdd / 2))
+        for cycle, rise in enumerate(rises):
+            before, after = edges[edges < rise], edges[edges > rise]
+            if before.size and rise - before[-1] < setup[0]:
+                setup = (rise - before[-1], pin, cycle)
+            if after.size and after[0] - rise < hold[0]:
+                hold = (after[0] - rise, pin, cycle)
+    if setup[1] is None or hold[1] is None:
+        raise WaveError("no input pin crosses mid-supply before and after a clock rise, so pin setup and hold "
+                        "are not measured")
+    return setup, hold
+
+
+def known_reads(waves, vdd, words):
+    """Access times of reads whose words are known, one read a clk rise, each word read in turn.
+
+    Every bit must reach its stored value before the next rise (or the end of the run). Returns the slowest
+    access over every bit that changed, and the number of bits that ended wrong."""
+    rises = crossings(waves.time, waves["clk"], vdd / 2, "rise")
+    if len(rises) < len(words):
+        raise WaveError(f"{len(rises)} clock rises at the pin for {len(words)} reads")
+    ends = rises[1:] + [waves.time[-1]]
+    slowest, wrong = None, 0
+    for word, start, end in zip(words, rises, ends):
+        for bit in range(BITS):
+            expected = bool(word >> bit & 1)
+            if _level(waves, f"rdata{bit}", end, vdd) != expected:
+                wrong += 1
+                continue
+            if _level(waves, f"rdata{bit}", start, vdd) == expected:
+                continue
+            edge = "rise" if expected else "fall"
+            times = [t for t in crossings(waves.time, waves[f"rdata{bit}"], vdd / 2, edge) if start < t <= end]
+            slowest = max(slowest or 0.0, times[-1] - start)
+    if slowest is None:
+        raise WaveError("no rdata bit changed on a correct read, so there is no access time")
+    return slowest, wrong
+
+
 def window_gap(waves, vdd, wz_names, window="pch_b"):
     """Least time between any WZ edge and a read's sensing window, from pch_b rising to pch_b falling.
 
@@ -97,6 +150,10 @@ def main(argv=None):
         print(f"bits_checked = {result.bits_checked}")
         print(f"reads = {result.reads}")
         print(f"t_access_ns = {result.t_access * 1e9:.4f}")
+        (setup, setup_pin, setup_cycle), (hold, hold_pin, hold_cycle) = pin_timing(waves, vdd)
+        print(f"pin_setup_ns = {setup * 1e9:.4f}")
+        print(f"pin_hold_ns = {hold * 1e9:.4f}")
+        print(f"least setup: {setup_pin} at cycle {setup_cycle}, least hold: {hold_pin} at cycle {hold_cycle}")
         if args.wz:
             print(f"wz_window_gap_ps = {window_gap(waves, vdd, args.wz, args.window) * 1e12:.1f}")
         for cycle, bit, expected in result.misses[:20]:

@@ -1,0 +1,161 @@
+"""Model bench at one corner: block runs, fit, the sequencer on the fitted model, and a whole-macro read to compare.
+
+Runs as a signoff command. It exits non-zero only when a simulation or a tool could not be run; every deviation of
+the design is printed as a figure."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.fit import FitError, acwp, committed_code, figures, fit, params_text  # noqa: E402
+from swdr.readback import known_reads  # noqa: E402
+from swdr.waves import WaveError, load  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+READ_WORDS = (0x0000, 0xFFFF)  # words 3 and 12 of benches/model_read.sp
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+class RunError(RuntimeError):
+    """A simulation or a tool could not be run."""
+
+
+def subckts(text):
+    return set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+
+
+def node_names(text):
+    return {word for line in text.splitlines() if line[:1].isalpha() for word in line.split()[1:] if "=" not in word}
+
+
+def inline(path, provided, seen=()):
+    """The deck's text with its includes in place, less any file whose subcircuits the netlist already holds."""
+    path = path.resolve()
+    if path in seen:
+        raise RunError(f"{path} includes itself")
+    if not path.is_file():
+        raise RunError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        child = (path.parent / match.group(1)).resolve()
+        text = child.read_text() if child.is_file() else ""
+        names = subckts(text)
+        if names and names <= provided:
+            lines.append(f"* {match.group(1)}: from the netlist of this run")
+            continue
+        lines.append(inline(child, provided, seen + (path,)))
+    return "\n".join(lines)
+
+
+def probe_names(text, nodes):
+    """Maps a probe of a cell's node inside the drawn column (xcell3.a) to its extracted name (xcell3_a)."""
+    def rename(match):
+        parts = match.group(1).split(".")
+        if len(parts) >= 2 and f"{parts[-2]}_{parts[-1]}" in nodes:
+            parts[-2:] = [f"{parts[-2]}_{parts[-1]}"]
+        return f"v({'.'.join(parts)})"
+    return re.sub(r"v\(([\w.]+)\)", rename, text)
+
+
+def deck(name, header, netlist):
+    netlist_text = Path(netlist).read_text()
+    source = BENCHES / f"{name}.sp"
+    body = inline(source, subckts(netlist_text)).split("\n", 1)
+    text = "\n".join([body[0], f".include {header}", f".include {netlist}", probe_names(body[1], node_names(netlist_text))])
+    return text + "\n"
+
+
+def simulate(name, workdir, header, netlist):
+    path = workdir / f"{name}.sp"
+    path.write_text(deck(name, header, netlist))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines() if re.search(r"\berror\b|non-existent node|simulation interrupted", line, re.IGNORECASE)]
+    if result.returncode or problems:
+        raise RunError(f"{name}: ngspice exit {result.returncode}; " + "; ".join(problems[:3]))
+    return log
+
+
+def sequencer_pick(params_path, workdir):
+    env = dict(os.environ, SIGNOFF_DIR=str(workdir))
+    result = subprocess.run([sys.executable, str(ROOT / "tb/run_sequencer.py"), "--pick", str(params_path)],
+                            capture_output=True, text=True, env=env, cwd=ROOT)
+    (workdir / "pick.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise RunError(f"the sequencer run failed (exit {result.returncode}), see {workdir / 'pick.log'}")
+    found = dict(re.findall(r"^(code|flag|failures) = (\d+)$", result.stdout, re.MULTILINE))
+    if set(found) != {"code", "flag", "failures"}:
+        raise RunError("the sequencer run printed no code, flag or failures")
+    return {key: int(value) for key, value in found.items()}
+
+
+def main():
+    try:
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+        corner_index = int(os.environ["SIGNOFF_CORNER_INDEX"])
+    except (KeyError, ValueError) as error:
+        print(f"model: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 1
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+
+    try:
+        codes = simulate("model_codes", workdir, header, netlist)
+        energy = simulate("model_energy", workdir, header, netlist)
+        read = figures(simulate("model_read", workdir, header, netlist), "read run")
+        if "idle_current_ua" not in read:
+            raise FitError("read run: no idle current")
+
+        # FIT
+        model = fit(codes, energy, vdd)
+        params_path = workdir / "params.txt"
+        params_path.write_text(params_text(model.params, corner, f"Generated by model/run.py (make model-params) from block runs at {corner}"))
+
+        # SEQUENCER ON THE MODEL
+        picked = sequencer_pick(params_path, workdir / "sequencer")
+        committed = committed_code((ROOT / "trim/codes.spice").read_text(), corner_index)
+
+        # TRANSISTORS
+        waves = load(workdir / "model_read.txt")
+        transistor, wrong = known_reads(waves, vdd, READ_WORDS)
+    except (RunError, FitError, WaveError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    access = model.access(committed)
+    print(f"fit_residual_steps = {model.residual_steps:.4f}")
+    print(f"fit_t_residual_steps = {model.t_residual_steps:.4f}")
+    print(f"fit_dv_residual_steps = {model.dv_residual_steps:.4f}")
+    print(f"dv_rises = {int(model.dv_rises)}")
+    for code in range(8):
+        print(f"dv_model_mv_{code} = {model.dv(code):.2f}")
+    print(f"code_picked = {picked['code']}")
+    print(f"code_flag = {picked['flag']}")
+    print(f"code_committed = {committed}")
+    print(f"code_delta = {picked['code'] - committed}")
+    print(f"access_model_ns = {access:.4f}")
+    print(f"access_transistor_ns = {transistor * 1e9:.4f}")
+    print(f"access_error_pct = {abs(access - transistor * 1e9) / (transistor * 1e9) * 100:.2f}")
+    print(f"read_errors = {wrong}")
+    print(f"energy_pattern_errors = {model.energy_errors:.0f}")
+    print(f"idle_current_ua = {read['idle_current_ua']:.4f}")
+    for pattern in ("e00_fj", "e01_fj", "e10_fj", "e11_fj"):
+        print(f"{pattern} = {model.params[pattern]:.3f}")
+    print(f"acwp_fj = {acwp(model.params):.3f}")
+    print(f"acwp_full_swing_fj = {model.params['e01_fj']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
