@@ -1,32 +1,31 @@
-SWDR 16x16 model check: two reads of the whole macro, every rdata bit toggling on both edges, then idle
+SWDR 16x16 model check: two reads of the whole macro after its writes, every rdata bit toggling on both edges, then idle
 
 .include macro_fixture.spice
 
 * CLOCK
-* Two cycles of 200 MHz at 45 % duty, rising at 1 ns and 6 ns, then the clock stops low.
-vclk sclk 0 pwl(0 0 0.95n 0 1.05n {vdd} 3.2n {vdd} 3.3n 0 5.95n 0 6.05n {vdd} 8.2n {vdd} 8.3n 0)
+* Three cycles of 200 MHz at 45 % duty, rising at 1, 6 and 11 ns, then the clock stops low.
+vclk sclk 0 pwl(0 0 0.95n 0 1.05n {vdd} 3.2n {vdd} 3.3n 0 5.95n 0 6.05n {vdd} 8.2n {vdd} 8.3n 0
++ 10.95n 0 11.05n {vdd} 13.2n {vdd} 13.3n 0)
 xclk sclk 0 0 vstim vstim clk sky130_fd_sc_hd__clkbuf_4
 
 * PINS
-* Cycle 1 reads word 3, cycle 2 reads word 12, so every address bit changes. The write port idles.
-vre sre 0 {vdd}
-xre sre 0 0 vstim vstim re sky130_fd_sc_hd__buf_2
-vwe swe 0 0
+* Cycle 1 writes 0 to word 3. Cycle 2 writes 1 to word 12 and reads word 3, cycle 3 reads word 12, so every
+* address bit changes between the two reads.
+vwe swe 0 pwl(0 {vdd} 8.5n {vdd} 8.6n 0)
 xwe swe 0 0 vstim vstim we sky130_fd_sc_hd__buf_2
-vraddr0 sraddr0 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-xraddr0 sraddr0 0 0 vstim vstim raddr0 sky130_fd_sc_hd__buf_2
-vraddr1 sraddr1 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
-xraddr1 sraddr1 0 0 vstim vstim raddr1 sky130_fd_sc_hd__buf_2
-vraddr2 sraddr2 0 pwl(0 0 3.5n 0 3.6n {vdd})
-xraddr2 sraddr2 0 0 vstim vstim raddr2 sky130_fd_sc_hd__buf_2
-vraddr3 sraddr3 0 pwl(0 0 3.5n 0 3.6n {vdd})
-xraddr3 sraddr3 0 0 vstim vstim raddr3 sky130_fd_sc_hd__buf_2
-vwaddr swaddr 0 0
-xwaddr0 swaddr 0 0 vstim vstim waddr0 sky130_fd_sc_hd__buf_2
-xwaddr1 swaddr 0 0 vstim vstim waddr1 sky130_fd_sc_hd__buf_2
-xwaddr2 swaddr 0 0 vstim vstim waddr2 sky130_fd_sc_hd__buf_2
-xwaddr3 swaddr 0 0 vstim vstim waddr3 sky130_fd_sc_hd__buf_2
-vwdata swdata 0 0
+vre sre 0 pwl(0 0 3.5n 0 3.6n {vdd})
+xre sre 0 0 vstim vstim re sky130_fd_sc_hd__buf_2
+vaddr3 saddr3 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0 8.5n 0 8.6n {vdd})
+vaddr12 saddr12 0 pwl(0 0 3.5n 0 3.6n {vdd} 8.5n {vdd} 8.6n 0)
+xwaddr0 saddr3 0 0 vstim vstim waddr0 sky130_fd_sc_hd__buf_2
+xwaddr1 saddr3 0 0 vstim vstim waddr1 sky130_fd_sc_hd__buf_2
+xwaddr2 saddr12 0 0 vstim vstim waddr2 sky130_fd_sc_hd__buf_2
+xwaddr3 saddr12 0 0 vstim vstim waddr3 sky130_fd_sc_hd__buf_2
+xraddr0 saddr12 0 0 vstim vstim raddr0 sky130_fd_sc_hd__buf_2
+xraddr1 saddr12 0 0 vstim vstim raddr1 sky130_fd_sc_hd__buf_2
+xraddr2 saddr3 0 0 vstim vstim raddr2 sky130_fd_sc_hd__buf_2
+xraddr3 saddr3 0 0 vstim vstim raddr3 sky130_fd_sc_hd__buf_2
+vwdata swdata 0 pwl(0 0 3.5n 0 3.6n {vdd})
 xwdata0 swdata 0 0 vstim vstim wdata0 sky130_fd_sc_hd__buf_2
 xwdata1 swdata 0 0 vstim vstim wdata1 sky130_fd_sc_hd__buf_2
 xwdata2 swdata 0 0 vstim vstim wdata2 sky130_fd_sc_hd__buf_2
@@ -44,68 +43,23 @@ xwdata13 swdata 0 0 vstim vstim wdata13 sky130_fd_sc_hd__buf_2
 xwdata14 swdata 0 0 vstim vstim wdata14 sky130_fd_sc_hd__buf_2
 xwdata15 swdata 0 0 vstim vstim wdata15 sky130_fd_sc_hd__buf_2
 
-* STORED WORDS AND SENSE LATCHES
-* Word 3 holds 0 and word 12 holds 1 in every column, and each latch starts at 1, so every bit falls in cycle 1
-* and rises in cycle 2.
-.ic v(xdut.xarray.xcol0.xcell3.a)=0
-.ic v(xdut.xarray.xcol0.xcell12.a)={vdd}
-.ic v(xdut.q0)={vdd}
-.ic v(xdut.xarray.xcol1.xcell3.a)=0
-.ic v(xdut.xarray.xcol1.xcell12.a)={vdd}
-.ic v(xdut.q1)={vdd}
-.ic v(xdut.xarray.xcol2.xcell3.a)=0
-.ic v(xdut.xarray.xcol2.xcell12.a)={vdd}
-.ic v(xdut.q2)={vdd}
-.ic v(xdut.xarray.xcol3.xcell3.a)=0
-.ic v(xdut.xarray.xcol3.xcell12.a)={vdd}
-.ic v(xdut.q3)={vdd}
-.ic v(xdut.xarray.xcol4.xcell3.a)=0
-.ic v(xdut.xarray.xcol4.xcell12.a)={vdd}
-.ic v(xdut.q4)={vdd}
-.ic v(xdut.xarray.xcol5.xcell3.a)=0
-.ic v(xdut.xarray.xcol5.xcell12.a)={vdd}
-.ic v(xdut.q5)={vdd}
-.ic v(xdut.xarray.xcol6.xcell3.a)=0
-.ic v(xdut.xarray.xcol6.xcell12.a)={vdd}
-.ic v(xdut.q6)={vdd}
-.ic v(xdut.xarray.xcol7.xcell3.a)=0
-.ic v(xdut.xarray.xcol7.xcell12.a)={vdd}
-.ic v(xdut.q7)={vdd}
-.ic v(xdut.xarray.xcol8.xcell3.a)=0
-.ic v(xdut.xarray.xcol8.xcell12.a)={vdd}
-.ic v(xdut.q8)={vdd}
-.ic v(xdut.xarray.xcol9.xcell3.a)=0
-.ic v(xdut.xarray.xcol9.xcell12.a)={vdd}
-.ic v(xdut.q9)={vdd}
-.ic v(xdut.xarray.xcol10.xcell3.a)=0
-.ic v(xdut.xarray.xcol10.xcell12.a)={vdd}
-.ic v(xdut.q10)={vdd}
-.ic v(xdut.xarray.xcol11.xcell3.a)=0
-.ic v(xdut.xarray.xcol11.xcell12.a)={vdd}
-.ic v(xdut.q11)={vdd}
-.ic v(xdut.xarray.xcol12.xcell3.a)=0
-.ic v(xdut.xarray.xcol12.xcell12.a)={vdd}
-.ic v(xdut.q12)={vdd}
-.ic v(xdut.xarray.xcol13.xcell3.a)=0
-.ic v(xdut.xarray.xcol13.xcell12.a)={vdd}
-.ic v(xdut.q13)={vdd}
-.ic v(xdut.xarray.xcol14.xcell3.a)=0
-.ic v(xdut.xarray.xcol14.xcell12.a)={vdd}
-.ic v(xdut.q14)={vdd}
-.ic v(xdut.xarray.xcol15.xcell3.a)=0
-.ic v(xdut.xarray.xcol15.xcell12.a)={vdd}
-.ic v(xdut.q15)={vdd}
+* SENSE LATCHES
+* Each latch starts at 1, so every bit falls on the read of word 3 and rises on the read of word 12.
+.ic v(xdut.q0)={vdd} v(xdut.q1)={vdd} v(xdut.q2)={vdd} v(xdut.q3)={vdd}
+.ic v(xdut.q4)={vdd} v(xdut.q5)={vdd} v(xdut.q6)={vdd} v(xdut.q7)={vdd}
+.ic v(xdut.q8)={vdd} v(xdut.q9)={vdd} v(xdut.q10)={vdd} v(xdut.q11)={vdd}
+.ic v(xdut.q12)={vdd} v(xdut.q13)={vdd} v(xdut.q14)={vdd} v(xdut.q15)={vdd}
 
 .save i(vdd) i(vddwz) vdd clk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
 
 .control
-tran 50p 14n
+tran 50p 16n
 rusage totiter traniter tranpoints time trantime
 
 * IDLE CURRENT
-* Both supplies of the macro, 4.7 ns after the last clock fall.
-meas tran idle_vdd avg i(vdd) from=13n to=14n
-meas tran idle_vddwz avg i(vddwz) from=13n to=14n
+* Both supplies of the macro, from 1.7 ns after the last clock fall.
+meas tran idle_vdd avg i(vdd) from=15n to=16n
+meas tran idle_vddwz avg i(vddwz) from=15n to=16n
 let idle = -1e6 * (idle_vdd + idle_vddwz)
 echo "idle_current_ua = $&idle"
 set wr_singlescale

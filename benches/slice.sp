@@ -40,9 +40,11 @@ set trim_errors = $&errors_trim
 set dv_trim_kept = $&dv_trim
 let trimmed = v(code_now)[0]
 set trimmed_code = $&trimmed
+* CODE 4
+* The run ends about 0.8 ns after the second read's sae at ss, which is all that its measures need.
 alterparam code = 4
 reset
-tran 20p 11n
+tran 20p 9.5n
 let half = v(vdd)[0] / 2
 meas tran mid_rbl_1 find v(xcol.rbl) when v(sae)=$&half rise=1
 meas tran mid_rblb_1 find v(xcol.rblb) when v(sae)=$&half rise=1

@@ -17,7 +17,7 @@ from swdr.waves import WaveError, load  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-READ_WORDS = (0x0000, 0xFFFF)  # words 3 and 12 of benches/model_read.sp
+READ_WORDS = (None, 0x0000, 0xFFFF)  # cycle 1 writes; words 3 and 12 of benches/model_read.sp
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 

@@ -95,7 +95,7 @@ def pin_timing(waves, vdd, pins=INPUTS):
 
 
 def known_reads(waves, vdd, words):
-    """Access times of reads whose words are known, one read a clk rise, each word read in turn.
+    """Access times of reads whose words are known, one entry a clk rise (None where that cycle reads nothing).
 
     Every bit must reach its stored value before the next rise (or the end of the run). Returns the slowest
     access over every bit that changed, and the number of bits that ended wrong."""
@@ -105,6 +105,8 @@ def known_reads(waves, vdd, words):
     ends = rises[1:] + [waves.time[-1]]
     slowest, wrong = None, 0
     for word, start, end in zip(words, rises, ends):
+        if word is None:
+            continue
         for bit in range(BITS):
             expected = bool(word >> bit & 1)
             if _level(waves, f"rdata{bit}", end, vdd) != expected:

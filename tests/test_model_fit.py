@@ -135,6 +135,12 @@ def test_known_reads_takes_the_slowest_bit_and_edge():
     assert known_reads(waves, 1.8, (0x0000, 0xFFFF))[0] == pytest.approx(2.0e-9, abs=0.02e-9)
 
 
+def test_known_reads_skips_a_cycle_without_a_read():
+    # the first rise reads nothing, so only the rise at 8.5 ns (2.5 ns after the second clk) counts
+    waves = ramp_waves(lambda bit: (1, [(3.0e-9, 0), (8.5e-9, 1)]))
+    assert known_reads(waves, 1.8, (None, 0xFFFF))[0] == pytest.approx(2.5e-9, abs=0.02e-9)
+
+
 def test_known_reads_counts_a_wrong_bit():
     waves = ramp_waves(lambda bit: (1, [(3.0e-9, 0)] + ([] if bit == 2 else [(8.0e-9, 1)])))
     assert known_reads(waves, 1.8, (0x0000, 0xFFFF))[1] == 1
