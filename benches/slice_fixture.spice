@@ -29,11 +29,12 @@ xclk_pin clk_src 0 0 vstim vstim clk sky130_fd_sc_hd__clkbuf_4
 xclk clk ck vdd vss clk_buf
 
 * PINS
-* Cycle 1 reads word 1 (a 1) while word 9 is written with a 1, so WZ falls beside rbl, which must
-* stay high. Cycle 2 reads word 2 (a 0) while word 9 is written with a 0, so WZ stays high.
+* Word 9 is written with a 1 in both cycles, so WZ falls during each read. Cycle 1 reads word 1 (a 1), for which
+* rbl must stay high, and cycle 2 reads word 2 (a 0), for which rblb must stay high. WZ couples into rblb far more
+* than into rbl, because N4 lies under the rblb track.
 vra0 sra0 0 pwl(0 {vdd} 3.7n {vdd} 3.8n 0)
 vra1 sra1 0 pwl(0 0 3.7n 0 3.8n {vdd})
-vwd swd 0 pwl(0 {vdd} 3.7n {vdd} 3.8n 0)
+vwd swd 0 {vdd}
 xra0_pin sra0 0 0 vstim vstim raddr0 sky130_fd_sc_hd__buf_2
 xra1_pin sra1 0 0 vstim vstim raddr1 sky130_fd_sc_hd__buf_2
 xwd_pin swd 0 0 vstim vstim wdata sky130_fd_sc_hd__buf_2

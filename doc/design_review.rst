@@ -3,8 +3,9 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and
 the specification. Each finding below names the case that fails, how bad it is, what the design does about it, and
-the bench or run that covers it. Findings R1 to R17 come from the first review, S1 to S5 from the second, and T1 to T7 from the review of
-the first whole macro, which read its netlists and the waveforms of its CI run. Where a
+the bench or run that covers it. Findings R1 to R17 come from the first review, S1 to S5 from the second, T1 to T7 from the review of
+the first whole macro, which read its netlists and the waveforms of its CI run, and U1 and U2 from runs of the
+pattern and the slice at a finer step and with the aggressor moved, made while the model was fitted. Where a
 covering bench is not built yet, the finding stays on the open list (signoff/pending) until it is.
 
 .. list-table::
@@ -62,13 +63,18 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - A March that reads and writes one word in one cycle passes on a model that samples old data.
      - High
      - Same-word read and write is outside the specification; the readback checker refuses such a stimulus. The
-       model and sequencer rules are not built yet.
-     - Not built yet (model, sequencer).
+       model drives the word and rdata to X on a same-word read and write. The sequencer reads word i in one cycle
+       and writes it in the next, beside the read of word i+1, with a bubble where March elements meet.
+     - The sequencer bench checks every cycle for a read and a write of one word and fails on any X. The replay of
+       one March element on the whole macro at ss has not been run.
    * - R9
      - The model's rows could not fail and a trim-bit swap moved nothing.
      - Medium
-     - Committed trim table, never rewritten in CI; model fit over all eight codes.
-     - Not built yet (model).
+     - The model bench compares the model's access with a fresh whole-macro read at the committed code, fits all
+       eight codes and prints the worst residual in steps. trim/codes.spice is committed (written by `make trim`
+       from the sequencer on the committed fits) and never rewritten in CI.
+     - model_access and model_trim_code at five corners; the project's row model_fit (a quarter step); the planted
+       swap of trim bits 0 and 1 (tests/faults/trim_bits_swapped.patch) fails model_fit at every corner.
    * - R10
      - The planted WS/WWL ordering slip does not fail write_1to0.
      - Medium
@@ -143,8 +149,11 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
    * - S5
      - Macro pin timing is undefined, so the sequencer's flow can leave rdata unconstrained.
      - Medium
-     - Setup and hold at the pins and the flow's constraints come with the sequencer.
-     - Not built yet (sequencer flow, pin timing).
+     - Setup and hold of 0.5 ns at every input pin. The pattern bench drives each pin at those limits, with the
+       complement outside them. The flow's SDC gives rdata an input delay of 3.5 ns (the read access limit) and the
+       sequencer's outputs the macro's setup and hold as output delays.
+     - pins bench with the project's rows pin_setup and pin_hold; pattern_pin_setup and pattern_pin_hold; flow_setup
+       and flow_hold.
    * - T1
      - The precharge races the read wordline. At tt the far end of RWL1 was at 0.9 V at 2.381 ns while pch_b
        reached 1.5 V only at 2.431 ns, because both came from independent delay chains off rp.
@@ -194,3 +203,16 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
        code (ff with high RC at 85 C, 30 samples) and -0.28 V over all eight codes (same crossing, nominal sweep),
        short of the forward bias of the junctions on RBLR (make crossings, rblr_min_mv in the slice runs' logs).
      - slice prints rblr_min_mv at every corner.
+   * - U1
+     - The pattern at ff with a 25 ps step reads 16 bits wrong, each a read of 0 in a column whose WZ falls in the
+       same cycle; at CI's 50 ps step it reads 0 wrong. The cells hold their data.
+     - High
+     - Not mended. The cause is not found (doc/notes/pattern-ff-fine-step.md).
+     - Open list (pattern_ff_fine_step).
+   * - U2
+     - The slice's aggressor write of a 1 sits beside the read of a 1, but WZ couples into rblb (1.62 fF against
+       0.055 fF into rbl), which must stay high on the read of a 0.
+     - Medium
+     - The slice now writes a 1 into word 9 in both cycles, so WZ falls during the read of the 1 and during the read
+       of the 0. Nominal, the read of the 0 keeps 226 mV at ff and 331 mV at ss, above the read of the 1.
+     - slice (bitline_diff, slice_read and the other slice rows, 30 samples, five corners).

@@ -75,7 +75,7 @@ def main():
                (0.5e-9, 4.5e-9), "Read of a 1 at code 1, tt, column slice with the drawn column", "doc/read.png")
     waves_plot(RUN / "model_write.txt",
                [("v(clk)", "clk"), ("v(ws9)", "WS"), ("v(wwl9)", "WWL"), ("v(wz)", "WZ"),
-                ("v(xcol.xcell9.a)", "A"), ("v(xcol.xcell9.b)", "B")],
+                ("v(xcol.xcell9_a)", "A"), ("v(xcol.xcell9_b)", "B")],
                (16.5e-9, 22e-9), "1-to-0 write, tt, drawn column: WZ stays high", "doc/write.png")
 
 

@@ -1,0 +1,129 @@
+# SWDR 16x16 two-port register file
+
+The SWDR 16x16 is a 16-word by 16-bit register file hard macro for SKY130 with one write port and one read port. Both
+ports act in every cycle at 200 MHz. Each bit is an SWDR cell, whose single write bitline (WZ) stays high for a
+written 0, so words that are mostly zeros cost little write energy. Read timing is set by a 3-bit trim code on pins,
+and a test-mode sequencer picks the code on the macro's model. Every device is a `sky130_fd_pr__nfet_01v8` or
+`pfet_01v8`.
+
+## Pins
+
+| Pin | Dir | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | rising edge starts one read and one write; high time 45 to 55 % of the period |
+| we, waddr | in | 1, 4 | write enable and word, registered at clk rise |
+| wdata | in | 16 | write data, registered at clk rise |
+| re, raddr | in | 1, 4 | read enable and word, registered at clk rise |
+| rdata | out | 16 | read data, valid at most 3.5 ns after clk rise, held until the next read |
+| trim | in | 3 | sense-timing code, static, 0 the fastest |
+| vdd, vss | supply | | core supply and ground |
+| vddwz | supply | | WZ driver supply, tied to vdd on the chip |
+
+## Operation
+
+Every input except trim is registered at the rising edge of clk. In the same cycle the macro writes wdata into word
+waddr when we is high and reads word raddr onto rdata when re is high. With re low, rdata holds the last word read.
+
+```
+          ____________              ____________
+clk   ___|            |____________|            |_______
+        :<-->:<-->:
+        setup hold
+inputs XX====XXXXXXXXXXXXXXXXXXXXXXX====XXXXXXXXXXXXXXXX
+        :
+        :<------ read access ------>:
+rdata  ==== old word ===============X=== new word =======
+```
+
+A written 1 pulls WZ low in the first part of the cycle and WZ returns high after the write wordline has closed. A
+written 0 leaves WZ high and the cell flips through its write device while its tail is off. The read releases the
+precharge after WZ has settled, a replica bitline loaded by the trim code times the sense amplifiers, and rdata
+follows.
+
+A read and a write of the same word in one cycle are not allowed. The macro does not arbitrate between its ports, so
+the stored word and rdata are undefined after such a cycle (the model drives both to X). The test-mode sequencer never
+issues one.
+
+## Operating range
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| vdd, vddwz | 1.62 | 1.98 | V |
+| temperature | 0 | 85 | C |
+| clock frequency | | 200 | MHz |
+| clk high time | 45 | 55 | % of the period |
+
+Figures below hold at the five corners of the table, each with its process, supply and temperature.
+
+| Corner | Process | Supply | Temperature | RC |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss | slow | 1.62 V | 0 C | high |
+| ff | fast | 1.98 V | 85 C | low |
+| sf | fast NMOS, slow PMOS | 1.62 V | 85 C | typical |
+| fs | slow NMOS, fast PMOS | 1.62 V | 0 C | typical |
+
+## Pin timing
+
+Setup and hold are given at the macro pins against the rising edge of clk, 50 % crossings.
+
+| Parameter | Limit | Needed, worst corner | Run |
+|---|---|---|---|
+| input setup | 0.5 ns | SETUP_WORST | pins bench, schematic |
+| input hold | 0.5 ns | HOLD_WORST | pins bench, schematic |
+| read access, clk to rdata | 3.5 ns | ACCESS_WORST | pattern bench, extracted column |
+
+A negative setup means that an input may change shortly after the clock edge and still be captured. The pattern
+bench drives every input pin at exactly these limits (the cycle's value from 0.5 ns before to 0.5 ns after the edge,
+its complement outside) and reads back with 0 errors at every corner.
+
+## Read access and trim
+
+Read access is t_clk_wl + t_wl_sae(code) + t_sae_q. Only t_wl_sae depends on the trim code, through the load on the
+replica bitline. Each code must leave at least 45 mV of bitline differential at sense enable, and the code in use is
+the first code that passes plus one guard step. Code 0 already passes at every corner, so every corner uses code 1,
+which leaves BITLINE_DIFF or more under mismatch.
+
+![differential and access against code](trim.png)
+
+The curves are the model's fits (model bench, column slice with the drawn column, nominal). At ss, codes 4 and above
+would exceed 3.5 ns.
+
+## Results
+
+Every figure is from the CI run of commit CI_COMMIT on a clean clone (CI_DATE). "Extracted" means that the run
+simulates the drawn column's extracted netlist, with the rest of the macro as schematics and wire estimates.
+"Schematic" means that the bench holds no column. Model figures come from the real-number model fitted in the same
+run.
+
+RESULTS_TABLE
+
+## Write energy
+
+The energy drawn from vddwz by one column over a whole write cycle, WZ restore included, from the model bench
+(drawn column, one write of each pattern):
+
+ENERGY_TABLE
+
+The ACWP is the average column write energy for 75 % 0-to-0, 10 % 0-to-1, 10 % 1-to-0 and 5 % 1-to-1 writes. A
+column that spends a 0-to-1 write's energy on every write, as a full-swing write bitline does, is given beside it.
+
+![1-to-0 write](write.png)
+
+## Power and leakage
+
+POWER_TEXT
+
+## Layout
+
+The drawn column is 5.52 um wide and 70.98 um tall (391.8 um2): sixteen 5.52 by 2.52 um cells, the read precharge,
+the sense amplifier and the WZ driver. It passes the kit's KLayout DRC deck, Magic's full rules and LVS. Sixteen
+columns abut at a pitch of 5.52 um. The decoders and control are not drawn yet.
+
+![drawn column](column.png)
+
+![read at code 1](read.png)
+
+## Not met
+
+NOT_MET
