@@ -87,6 +87,7 @@ def simulate(name, workdir, header, netlist):
 
 
 def sequencer_pick(params_path, workdir):
+    workdir.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, SIGNOFF_DIR=str(workdir))
     result = subprocess.run([sys.executable, str(ROOT / "tb/run_sequencer.py"), "--pick", str(params_path)],
                             capture_output=True, text=True, env=env, cwd=ROOT)

@@ -35,13 +35,14 @@ clock drivers, and as the flops and inverters that load `rdata` and `q`.
 | we, waddr | in | 1, 4 | write enable and word, registered at clk rise |
 | wdata | in | 16 | write data, registered at clk rise |
 | re, raddr | in | 1, 4 | read enable and word, registered at clk rise |
-| rdata | out | 16 | read data, held until the next read |
+| rdata | out | 16 | read data, valid at most 3.5 ns after clk rise, held until the next read |
 | trim | in | 3 | sense-timing code, static, with 0 the fastest |
 | vdd, vss | supply | | core supply and ground |
 | vddwz | supply | | WZ driver supply, tied to vdd outside, with a pin of its own so that its energy can be measured |
 
-A read and a write to the same word in one cycle are outside the specification. The testbench checker refuses such a
-stimulus.
+Every input except trim has a setup and a hold of 0.5 ns against clk rising at the pins. A read and a write to the
+same word in one cycle are outside the specification. The testbench checker refuses such a stimulus, and the model
+drives the word and rdata to X. The datasheet is doc/datasheet.md.
 
 ## Operation
 
@@ -80,6 +81,32 @@ shield track, `tests/faults/n4_via_on_shield.patch`) fails its LVS. The extracti
 estimated in `spice/` is the resistance of the row lines across the array (88 um of metal 3), the control lines from
 the control block to the first column and the return of pch_b, the predecode lines, and the replica timer's own
 wordline and bitline wires, which are not drawn.
+
+## Model and test-mode sequencer
+
+`model/swdr16x16.sv` is a real-number SystemVerilog model with the macro's logic ports. Its read access is
+t_clk_wl + t_wl_sae(code) + t_sae_q, with t_wl_sae and the bitline differential dv each a quadratic in the trim
+code. A read whose dv is below the 45 mV pass rule returns the complement of the word, a read and a write of the same
+word make the word and rdata X, and every written bit adds the energy of its pattern (0-0, 0-1, 1-0, 1-1) to an
+accumulator. The model reads its parameters from a table given with `+params=FILE`.
+
+The model bench (`model/run.py`, a signoff command at every corner) makes three runs through the corner's header and
+netlist: the column slice over all eight codes in one ngspice run (`benches/model_codes.sp`), one write of each
+pattern on the drawn column (`benches/model_energy.sp`), and a whole-macro run that writes two words and reads them
+back with every rdata bit toggling on both edges, then idles (`benches/model_read.sp`). `model/fit.py` fits the
+table, the sequencer picks a code on the fitted model in Icarus, and the bench prints the model's access at the
+committed code against the whole-macro read, the code difference against `trim/codes.spice`, the worst fit residual in
+steps, the write energy of each pattern, the ACWP and the macro's idle current. The committed fits in `model/params/`
+are written by `make model-params`, and `make trim` writes `trim/codes.spice` from the sequencer's pick on them.
+
+`rtl/trim_sequencer.sv` steps the code from 0 to 7 and runs a March C- (up w0; up r0,w1; up r1,w0; down r0,w1; down
+r1,w0; up r0) over the sixteen words at each code. It reads word i in one cycle and writes it in the next, beside the
+read of word i+1, registers rdata before comparing it, and latches the first passing code plus one. Where that would
+pass 7, or nothing passes, it holds 7 and raises `flag`. A code takes 102 cycles. `tb/run_sequencer.py` runs its
+self-checking bench (`tb/sequencer_tb.sv`) on the five committed fits and on seven tables of our own in
+`tests/cases/`, two of which saturate, and the reset test (`tb/sequencer_reset_tb.sv`). `flow/run.sh` takes the
+sequencer through the stock OpenROAD-flow-scripts flow for sky130hd, repairing at the slow and fast Liberty corners
+with a 5 % derate on cells and nets, and times the routed design at each corner in a session of its own.
 
 ## Results
 
