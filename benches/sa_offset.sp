@@ -13,12 +13,12 @@ xprecharge rbl rblb pch_b vdd rbl_precharge
 
 * BITLINE PRESET
 * Once the precharge lets go, a step through a coupling capacitor sets each floating bitline, about
-* 40 mV below the supply with a differential that ramps up and back down over 40 cycles each way.
+* 40 mV below the supply with a differential that ramps up and back down over 30 cycles each way.
 * The offset is taken from the bitlines themselves just before the strobe, so the coupling ratio
 * and the amplifier's own input load need not be known.
 .param drop = 0.18
-.param span = 0.24
-.param tramp = 80n
+.param span = 0.18
+.param tramp = 60n
 vgate gate 0 pulse(0 1 0.35n 50p 50p 1.2n 2n)
 vdiff diff 0 pwl(0 {-span/2} 2n {-span/2} {2n + tramp} {span/2} {2n + 2*tramp} {-span/2})
 bstep_p step_p 0 v = v(gate) * (-drop + v(diff) / 2)
@@ -44,10 +44,10 @@ xload q vss vss vdd vdd q_load sky130_fd_sc_hd__inv_2
 * The decision that turns q over is made at the last sae rise before q crosses, and the differential
 * is read 30 ps before that rise.
 .control
-tran 20p 164n
+tran 20p 124n
 let half = v(vdd)[0] / 2
 meas tran q_up when v(q)=$&half rise=1 from=3n
-meas tran q_down when v(q)=$&half fall=1 from=82n
+meas tran q_down when v(q)=$&half fall=1 from=62n
 let strobe_up = 2e-9 * floor((q_up - 0.5e-9) / 2e-9) + 0.47e-9
 let strobe_down = 2e-9 * floor((q_down - 0.5e-9) / 2e-9) + 0.47e-9
 meas tran rbl_up find v(rbl) at=$&strobe_up

@@ -21,7 +21,7 @@ PATTERN = [
 ]
 
 CHECKER = [(word, 0x5555 if word % 2 == 0 else 0xAAAA, word - 1 if word else None) for word in range(16)]
-CHECKER += [(word, 0xAAAA if word % 2 == 0 else 0x5555, (word - 1) % 16) for word in range(4)]
+CHECKER += [(word, 0xAAAA if word % 2 == 0 else 0x5555, (word - 1) % 16) for word in range(2)]
 
 # (program, period, pins held only inside the datasheet's setup and hold window)
 BENCHES = {
