@@ -88,7 +88,8 @@ xcapture ck rdata vss vss vdd vdd rdata_q sky130_fd_sc_hd__dfxtp_1
 crdata rdata vss 20f
 
 * LOADS OF THE REST OF THE ARRAY
-* Gate loads of the fifteen other columns and of the registers left out, as wide devices.
+* Gate loads of the fifteen other columns, of the fourteen other RWL drivers' inhibit inputs and of the registers
+* left out, as wide devices.
 xrwl1_low vss rwl1 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.5
 xrwl1_high vdd rwl1 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.5
 xrwl2_low vss rwl2 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.5
@@ -108,6 +109,8 @@ xsae_load_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=55.2 l=0.15
 xpch_load vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=39.6 l=0.15
 xwzen_load_n vss wz_en vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15
 xwzen_load_p vdd wz_en vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15
+xoff_load_n vss rwl_off vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15
+xoff_load_p vdd rwl_off vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15
 xck_load_n vss ck vss vss sky130_fd_pr__nfet_01v8 w=9.66 l=0.15
 xck_load_p vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=19.32 l=0.15
 

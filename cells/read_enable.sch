@@ -9,34 +9,34 @@ C {ipin.sym} -400 100 0 0 {name=p3 lab=sae}
 C {opin.sym} -200 0 0 0 {name=p5 lab=off}
 C {iopin.sym} -200 100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 200 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {a small load on sae} 640 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M1 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the two 8 um inputs below} 640 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l26 lab=sae}
 C {lab_pin.sym} 620 -70 0 0 {name=l27 lab=sae_b}
 C {lab_pin.sym} 620 -100 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M2 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M2 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l29 lab=sae_b}
 C {lab_pin.sym} 580 100 0 0 {name=l30 lab=sae}
 C {lab_pin.sym} 620 130 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 620 100 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {inhibit of the sixteen RWL drivers, 72 um of gate} 840 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M3 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {inhibit of the sixteen RWL drivers, 72 um of gate. Wider lets RWL rise before pch_far is high, narrower lets sae fire before RWL} 840 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -130 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 780 -100 0 0 {name=l34 lab=pch_far}
 C {lab_pin.sym} 820 -70 0 0 {name=l35 lab=off}
 C {lab_pin.sym} 820 -100 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M4 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 980 -100 0 0 {name=l38 lab=sae_b}
 C {lab_pin.sym} 1020 -70 0 0 {name=l39 lab=off}
 C {lab_pin.sym} 1020 -100 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M5 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l41 lab=off}
 C {lab_pin.sym} 780 100 0 0 {name=l42 lab=pch_far}
 C {lab_pin.sym} 820 130 0 0 {name=l43 lab=stop}
 C {lab_pin.sym} 820 100 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M6 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l45 lab=stop}
 C {lab_pin.sym} 980 100 0 0 {name=l46 lab=sae_b}
 C {lab_pin.sym} 1020 130 0 0 {name=l47 lab=vss}

@@ -204,11 +204,16 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
        short of the forward bias of the junctions on RBLR (make crossings, rblr_min_mv in the slice runs' logs).
      - slice prints rblr_min_mv at every corner.
    * - U1
-     - The pattern at ff with a 25 ps step reads 16 bits wrong, each a read of 0 in a column whose WZ falls in the
-       same cycle; at CI's 50 ps step it reads 0 wrong. The cells hold their data.
+     - The pattern at ff with a 25 ps step reads 16 bits wrong; at CI's 50 ps step it reads 0 wrong. sae fires
+       about 50 ps before RWL of the read word, because rwl_off, the inhibit of the sixteen RWL drivers, falls 185 ps
+       after pch_far while the replica starts from pch_far. The slice loads rwl_off with two drivers only, so its
+       rows and the trim pick do not hold for the macro (-1.3 mV at code 1, ff, with the full load).
      - High
-     - Not mended. The cause is not found (doc/notes/pattern-ff-fine-step.md).
-     - Open list (pattern_ff_fine_step).
+     - read_enable's NAND widened (8 um pull-downs and pull-ups) and its sae inverter doubled, so rwl_off falls in
+       time; wider pull-downs let RWL rise before the far end of pch_b. The slice loads rwl_off with the other
+       fourteen drivers' inhibit gates. Slice at ff with mismatch: 125 mV at code 1 and a pch_rwl_margin of 39 ps
+       (doc/notes/pattern-ff-fine-step.md).
+     - slice rows at five corners with the full load; pattern at ff with a 25 ps step, run outside CI.
    * - U2
      - The slice's aggressor write of a 1 sits beside the read of a 1, but WZ couples into rblb (1.62 fF against
        0.055 fF into rbl), which must stay high on the read of a 0.

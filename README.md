@@ -155,8 +155,8 @@ Rows of the project's own:
 | slice_read, captured rdata, 30 samples | slice | 0 errors | 0 errors | every corner |
 | wz_window, pattern at 45 % duty | pattern | at least 100 ps | 235 to 106 ps | ff |
 
-The trim search (`make trim`, nominal slice at each corner, extracted column) gives the bitline differential at sae
-for each code, in mV:
+The transistor-level trim search (`make trim-search`, nominal slice at each corner, extracted column, run at commit
+5701407 before the slice's aggressor moved) gave the bitline differential at sae for each code, in mV:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Pick |
 |---|---|---|---|---|---|---|---|---|---|
@@ -191,9 +191,14 @@ make test    # pytest, then signoff run on signoff/swdr_column.toml and signoff/
 
 Other targets are `make netlists` (xschem to `build/netlists/`), `make layout` (the column in Magic, to
 `build/layout/column.gds`), `make generated` (regenerates the typed-out SPICE and the bench stimulus and checks that
-they match the committed files), `make trim` (the trim search over the eight codes at each corner, which writes
-`trim/codes.spice`) and `make crossings` (about four hours of CPU). The last two run outside CI. CI runs `.ci/run`,
-which installs what it uses and calls `make test`.
+they match the committed files), `make model-params` (the model bench at each corner, whose fits it copies to
+`model/params/`), `make trim` (the sequencer's pick on those fits, written to `trim/codes.spice`), `make trim-search`
+(the same pick on transistors, into `build/trim/`), `make sequencer` (the sequencer's benches alone) and `make
+crossings` (about four hours of CPU). CI runs none of these targets itself: `signoff run` runs the model bench, the
+sequencer's benches and the flow as benches of `signoff/swdr16x16.toml`. CI runs `.ci/run`, which installs what it
+uses and calls `make test`. The sequencer's benches need Icarus Verilog 13 and the flow needs OpenROAD-flow-scripts in
+`$FLOW_HOME`, both as they come with the machine. `doc/plots.py` draws the datasheet's plots (it needs matplotlib)
+from the committed fits and from a `signoff sim` run of the model bench at tt.
 
 The CI run of commit f92967c on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing else running) took 6,989 s of
 user CPU time (1.94 hours) and 30.9 minutes of wall time, and ended SIGNOFF PASS for swdr_column and SIGNOFF OPEN for
@@ -215,9 +220,13 @@ about one step of the ramp at the amplifier's input.
 | spice/ | column, decoders, array, top level and wire estimates, with `spice/regular.py`, which types out the column and the array |
 | layout/ | Magic Tcl scripts of the drawn column, one for each block and `column.tcl` to assemble them |
 | benches/ | ngspice decks, one for each bench, with `benches/stimulus.py`, which types out the whole-macro pin stimulus |
-| swdr/ | Python measurements: waveform reading, readback checker, decoder check, trim pick and sweep checks |
-| trim/ | the trim search and its generated code table |
+| swdr/ | Python measurements: waveform reading, readback checker, pin timing, decoder check, trim pick and sweep checks |
+| model/ | the real-number model, its fit, the model bench's command, the committed fits and the trim table's writer |
+| rtl/ | the test-mode sequencer |
+| tb/ | the sequencer's Icarus benches and their driver |
+| flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
+| trim/ | the transistor-level trim search and the generated code table |
 | crossings/ | the crossing runs behind `make crossings` |
 | signoff/ | the two sign-off configurations, the locked limits, and the open list |
 | tests/ | pytest tests, with test inputs we wrote in `tests/cases/`, a results table that `signoff sim` wrote in `tests/fixtures/`, and the planted faults in `tests/faults/` |
-| doc/ | design review table, notes on design failures, the crossing table and the column plot |
+| doc/ | datasheet, design review table, notes on design failures, the crossing table and the plots with their scripts |
