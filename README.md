@@ -110,28 +110,31 @@ with a 5 % derate on cells and nets, and times the routed design at each corner 
 
 ## Results
 
-Unless a line says otherwise, every figure below is from the CI run of `.ci/run` on a clean clone of commit 5701407
+Unless a line says otherwise, every figure below is from the CI run of `.ci/run` on a clean clone of commit 2921c4a
 (2026-12-24), with the trim at the code in `trim/codes.spice` (code 1 at every corner). Benches that hold a column
-(slice, write, write_mc, wz_energy, pattern, checkerboard, fast) simulate the extracted drawn column, with the rest of
-the macro as schematics with wire estimates. signoff's table labels these rows "schematic", because the periphery
-outside the column is not drawn. snm, sa_offset and decoder hold no column and are schematic. Mismatch rows give the
-least, or the stated statistic, of their samples at each corner. The spread runs from the best corner to the worst.
+(slice, write, write_mc, wz_energy, pattern, checkerboard, fast, model) simulate the extracted drawn column, with the
+rest of the macro as schematics with wire estimates. signoff's table labels these rows "schematic", because the
+periphery outside the column is not drawn. snm, sa_offset, pins and decoder hold no column and are schematic. Model
+rows compare the fitted real-number model with transistors. Worst is over the five corners, and over the samples where
+a row has them. The full table, with the spread over corners, is `build/signoff/swdr16x16/spec/table.md` of a run.
 
-| Row | Bench | Limit | Spread over corners | Worst at |
+| Row | Bench | Limit | Worst | At |
 |---|---|---|---|---|
-| read_access, clk to rdata | pattern | at most 3.5 ns | 1.78 to 3.24 ns | ss |
-| bitline_diff, after trim, 30 samples | slice | at least 100 mV | 233 to 172 mV | ff |
-| bitline_diff_midcode, code 4 (reported) | slice | at least 100 mV | 684 to 534 mV | fs |
-| read_snm, 40 samples | snm | at least 100 mV | 275 to 217 mV | sf |
-| write_1to0 | write | at most 1.5 ns | 0.18 to 0.93 ns | ss |
-| wz_energy_ratio | wz_energy | at most 0.25 | 0.080 | tt |
-| function_tt, checkerboard and inverse | checkerboard | 0 errors | 0 errors | tt |
-| function_tt_coverage | checkerboard | at least 256 bits | 304 bits | tt |
-| power | checkerboard | at most 3 mW | 2.45 mW | tt |
-| function, pattern at five corners | pattern | 0 errors | 0 errors | every corner |
-| function_coverage | pattern | at least 128 bits | 176 bits | every corner |
-| fmax_300 (stretch) | fast | 0 errors | 0 errors | tt |
-| model_access, model_trim_code, acwp, sequencer, sequencer_reset, flow rows | | | not built yet | |
+| read_access, clk to rdata | pattern | at most 3.5 ns | {read_access} ns | {read_access@} |
+| bitline_diff, after trim, 30 samples | slice | at least 100 mV | {bitline_diff} mV | {bitline_diff@} |
+| bitline_diff_midcode, code 4 (reported) | slice | at least 100 mV | {bitline_diff_midcode} mV | {bitline_diff_midcode@} |
+| read_snm, 40 samples | snm | at least 100 mV | {read_snm} mV | {read_snm@} |
+| write_1to0 | write | at most 1.5 ns | {write_1to0} ns | {write_1to0@} |
+| wz_energy_ratio | wz_energy | at most 0.25 | {wz_energy_ratio} | tt |
+| function_tt, function_tt_coverage | checkerboard | 0 errors, 256 bits | {function_tt} errors, {function_tt_coverage} bits | tt |
+| power | checkerboard | at most 3 mW | {power} mW | tt |
+| function, function_coverage | pattern | 0 errors, 128 bits | {function} errors, {function_coverage} bits | every corner |
+| fmax_300 (stretch) | fast | 0 errors | {fmax_300} errors | tt |
+| model_access | model | at most 10 % | {model_access} % | {model_access@} |
+| model_trim_code | model | 0 | {model_trim_code} | every corner |
+| acwp (stretch) | model | | {acwp} fJ | tt |
+| sequencer, sequencer_reset | sequencer | 0, 0 | {sequencer}, {sequencer_reset} | Icarus |
+| flow_route, flow_setup, flow_hold, flow_derate | flow | 0, 0 ns, 0 ns, 5 % | {flow_route}, {flow_setup} ns, {flow_hold} ns, {flow_derate} % | slow and fast |
 
 The drawn column has its own configuration, `signoff/swdr_column.toml`, which ended SIGNOFF PASS in the same run:
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 162 devices, 199.8 fF of
@@ -140,41 +143,49 @@ the opposite value) with 0 errors at five corners. The planted layout fault was 
 
 Rows of the project's own:
 
-| Row | Bench | Limit | Spread over corners | Worst at |
+| Row | Bench | Limit | Worst | At |
 |---|---|---|---|---|
-| decoder_rows, wrong or missing far-end pulses | decoder | 0 | 0 | every corner |
-| decoder_ws_lead | decoder | at least 50 ps | 182 to 72 ps | ff |
-| ws_lead | write | at least 50 ps | 177 to 73 ps | ff |
-| wz_after_wwl | write | at least 0 ps | 950 to 474 ps | ff |
-| write_patterns, write_hold | write | 0 errors | 0 errors | every corner |
-| write_1to0_mismatch, mean plus 3 sigma of 30 | write_mc | at most 1.5 ns | 1.16 (fs) and 1.19 ns (ss) | ss |
-| write_mc_final, 30 samples | write_mc | 0 errors | 0 errors | fs and ss |
-| sa_offset, sigma of 30 | sa_offset | at most 15 mV | 8.2 to 9.6 mV | ff |
-| trim_guard, differential at code 1, 30 samples | slice | at least 100 mV | 233 to 172 mV | ff |
-| pch_rwl_margin, 30 samples | slice | at least 30 ps | 143 to 41 ps | ff |
-| slice_read, captured rdata, 30 samples | slice | 0 errors | 0 errors | every corner |
-| wz_window, pattern at 45 % duty | pattern | at least 100 ps | 235 to 106 ps | ff |
+| decoder_rows, decoder_ws_lead | decoder | 0, at least 50 ps | {decoder_rows}, {decoder_ws_lead} ps | {decoder_ws_lead@} |
+| ws_lead, wz_after_wwl | write | at least 50 ps, at least 0 ps | {ws_lead} ps, {wz_after_wwl} ps | {ws_lead@} |
+| write_patterns, write_hold | write | 0 errors | {write_patterns}, {write_hold} | every corner |
+| write_1to0_mismatch, mean plus 3 sigma of 30 | write_mc | at most 1.5 ns | {write_1to0_mismatch} ns | {write_1to0_mismatch@} |
+| write_mc_final, 30 samples | write_mc | 0 errors | {write_mc_final} | fs and ss |
+| sa_offset, sigma of 30 | sa_offset | at most 15 mV | {sa_offset} mV | {sa_offset@} |
+| trim_guard, differential at code 1, 30 samples | slice | at least 100 mV | {trim_guard} mV | {trim_guard@} |
+| pch_rwl_margin, 30 samples | slice | at least 30 ps | {pch_rwl_margin} ps | {pch_rwl_margin@} |
+| slice_read, captured rdata, 30 samples | slice | 0 errors | {slice_read} | every corner |
+| wz_window, pattern at 45 % duty, pins at their limits | pattern | at least 100 ps | {wz_window} ps (not met, on the open list) | {wz_window@} |
+| pin_setup, pin_hold | pins | at most 0.5 ns | {pin_setup} ns, {pin_hold} ns | {pin_hold@} |
+| pattern_pin_setup, pattern_pin_hold | pattern | at most 0.52 ns | {pattern_pin_setup} ns, {pattern_pin_hold} ns | |
+| model_fit, worst residual | model | at most 0.25 step | {model_fit} | {model_fit@} |
+| model_dv_rises, model_read | model | 1, 0 errors | {model_dv_rises}, {model_read} | every corner |
 
-The transistor-level trim search (`make trim-search`, nominal slice at each corner, extracted column, run at commit
-5701407 before the slice's aggressor moved) gave the bitline differential at sae for each code, in mV:
+The planted faults were caught in the same run: the WWL driver enabled from the row select (ws_lead), the swap of trim
+bits 0 and 1 at the replica load (model_fit) and the sequencer without its guard step (sequencer).
 
-| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Pick |
+The committed model fits (`make model-params` at commit 2921c4a, column slice with the drawn column and the full
+rwl_off load, nominal) give the bitline differential at sae for each code, in mV, and the model's read access at code
+1:
+
+| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Access at 1 (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 127 | 229 | 376 | 521 | 685 | 829 | 975 | 1107 | 1 |
-| ss | 124 | 252 | 420 | 576 | 749 | 739 | 692 | 643 | 1 |
-| ff | 113 | 189 | 303 | 423 | 563 | 692 | 824 | 948 | 1 |
-| sf | 111 | 215 | 353 | 489 | 642 | 775 | 852 | 837 | 1 |
-| fs | 113 | 202 | 322 | 439 | 571 | 687 | 808 | 920 | 1 |
+| tt | 68 | 203 | 341 | 482 | 626 | 774 | 925 | 1079 | 2.16 |
+| ss | 72 | 233 | 391 | 547 | 700 | 851 | 1000 | 1146 | 3.17 |
+| ff | 51 | 150 | 257 | 371 | 493 | 623 | 761 | 906 | 1.68 |
+| sf | 59 | 189 | 321 | 454 | 588 | 724 | 860 | 998 | 2.69 |
+| fs | 72 | 183 | 296 | 412 | 530 | 651 | 773 | 898 | 2.62 |
 
-Code 0 passes the 45 mV pass rule by 66 to 82 mV at every corner, so every corner picks code 1, and no code lies
-within 20 mV of the rule. At ss and sf the second read's differential falls again above code 4 or 5, because the
-bitline has by then discharged most of the way. The read wordline now waits for the precharge, which made the
-replica's lead over RWL shorter and code 0 slower than in the first whole macro (doc/notes/precharge-rwl-race.md).
+Code 0 passes the 45 mV pass rule at every corner, so the sequencer picks code 1 at every corner, which is the code
+in `trim/codes.spice`. The closest case is ff, where the fitted 51 mV lies 6 mV above the rule (the slice itself gave
+68 mV there, and the fit's worst residual is 0.135 step). A die whose code 0 fails at ff picks code 2 instead, which
+the model gives 257 mV and 1.72 ns.
 
 `make crossings` runs the block benches at six crossings of process, supply, temperature and passives (slow and
 cold, fast and hot at 1.62 V, the skewed processes at the other temperature, and high or low RC against fast or slow
 transistors). Every row held at every crossing, and code 0 stayed at least 48 mV above the pass rule. The table,
-failures included, is in doc/crossings.md.
+failures included, is in doc/crossings.md. Those runs were made at commit f92967c, before the RWL inhibit driver was
+resized and the slice got its full rwl_off load, and have not been repeated since. With the full load, code 0 gives
+68 mV at ff to 89 mV at ss (nominal), 23 to 44 mV above the pass rule.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 
@@ -200,17 +211,18 @@ uses and calls `make test`. The sequencer's benches need Icarus Verilog 13 and t
 `$FLOW_HOME`, both as they come with the machine. `doc/plots.py` draws the datasheet's plots (it needs matplotlib)
 from the committed fits and from a `signoff sim` run of the model bench at tt.
 
-The CI run of commit f92967c on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing else running) took 6,989 s of
-user CPU time (1.94 hours) and 30.9 minutes of wall time, and ended SIGNOFF PASS for swdr_column and SIGNOFF OPEN for
-swdr16x16, with only the model, sequencer and flow rows open. Its figures equal those of the run of 5701407 above,
-since the later commit only moved the periphery's layout helpers into one file (the extracted netlist is
-byte-identical) and changed documents. signoff runs on four cores because each whole-macro run holds about 4.7 GB, over our own budget of 2 GB (on the
-open list). Both configurations use ngspice's KLU solver. Before the switch, pattern at tt gave a read access of
-1.9342 ns with KLU and 1.9314 ns without (0.14 %) in 159 s of CPU against 371 s, and the slice at tt gave 371.38 and
-371.00 mV at code 1 (0.1 %). The slice, write and write_mc step at 20 ps and the decoder at 25 ps, which changed
-their figures by less than 1 % at tt or ss in `signoff sim` runs with both steps. sa_offset steps at 20 ps and ramps
-over 60 cycles each way instead of 100. Over four samples at tt its least and greatest offsets moved by up to 0.8 mV,
-about one step of the ramp at the amplifier's input.
+The CI run of commit 2921c4a on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing else running) took CI_USER s
+of user CPU time and CI_WALL of wall time, and ended SIGNOFF PASS for swdr_column and SIGNOFF OPEN for swdr16x16,
+with only wz_window open among the rows. Two earlier clean-clone runs of this stage, which shared the machine with
+other simulations, took 7,437 s (934694c) and 8,090 s (742a4ff) of user CPU, so the figure moves with the load on the
+machine. signoff runs on four cores because each whole-macro run holds about 4.7 GB, over our own budget of 2 GB (on
+the open list). Both configurations use ngspice's KLU solver. For CI time the slice skips its code-1 reads when the
+trimmed code is 1 (the runs would be the same), ends its code-4 run 0.8 ns after the second sae at ss, sa_offset ramps
+over 30 cycles each way (about 2.7 mV of differential a cycle, so a range of about 40 mV, against a largest offset of
+24.7 mV over its 150 samples, which did not move) and the checkerboard runs 18 cycles (272 bits, 2.46 mW at tt).
+The slice, write and write_mc step at 20 ps, the decoder at 25 ps and the whole-macro benches at 50 ps. A 50 ps step
+hid the read failure at ff described in doc/notes/pattern-ff-fine-step.md, so the pattern at ff was run again at
+25 ps after the fix, outside CI: 0 errors, read access 1.70 ns.
 
 ## Repository
 

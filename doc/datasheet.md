@@ -53,7 +53,7 @@ issues one.
 | clock frequency | | 200 | MHz |
 | clk high time | 45 | 55 | % of the period |
 
-Figures below hold at the five corners of the table, each with its process, supply and temperature.
+The results below were simulated at the five corners of the table, each with its process, supply and temperature.
 
 | Corner | Process | Supply | Temperature | RC |
 |---|---|---|---|---|
@@ -69,9 +69,9 @@ Setup and hold are given at the macro pins against the rising edge of clk, 50 % 
 
 | Parameter | Limit | Needed, worst corner | Run |
 |---|---|---|---|
-| input setup | 0.5 ns | SETUP_WORST | pins bench, schematic |
-| input hold | 0.5 ns | HOLD_WORST | pins bench, schematic |
-| read access, clk to rdata | 3.5 ns | ACCESS_WORST | pattern bench, extracted column |
+| input setup | 0.5 ns | {pin_setup} ns at {pin_setup@} | pins bench, schematic |
+| input hold | 0.5 ns | {pin_hold} ns at {pin_hold@} | pins bench, schematic |
+| read access, clk to rdata | 3.5 ns | {read_access} ns at {read_access@} | pattern bench, extracted column |
 
 A negative setup means that an input may change shortly after the clock edge and still be captured. The pattern
 bench drives every input pin at exactly these limits (the cycle's value from 0.5 ns before to 0.5 ns after the edge,
@@ -82,7 +82,8 @@ its complement outside) and reads back with 0 errors at every corner.
 Read access is t_clk_wl + t_wl_sae(code) + t_sae_q. Only t_wl_sae depends on the trim code, through the load on the
 replica bitline. Each code must leave at least 45 mV of bitline differential at sense enable, and the code in use is
 the first code that passes plus one guard step. Code 0 already passes at every corner, so every corner uses code 1,
-which leaves BITLINE_DIFF or more under mismatch.
+which leaves {bitline_diff} mV or more at {bitline_diff@} under mismatch (30 samples a corner). The untrimmed mid code
+(4) leaves {bitline_diff_midcode} mV or more.
 
 ![differential and access against code](trim.png)
 
@@ -91,19 +92,43 @@ would exceed 3.5 ns.
 
 ## Results
 
-Every figure is from the CI run of commit CI_COMMIT on a clean clone (CI_DATE). "Extracted" means that the run
-simulates the drawn column's extracted netlist, with the rest of the macro as schematics and wire estimates.
-"Schematic" means that the bench holds no column. Model figures come from the real-number model fitted in the same
-run.
+Every figure is from the CI run of `.ci/run` on a clean clone of commit 2921c4a (2026-12-24). "Extracted" means
+that the run simulates the drawn column's extracted netlist, with the rest of the macro as schematics and wire
+estimates. "Schematic" means that the bench holds no column. Model figures come from the real-number model fitted in
+the same run. Worst is over the five corners, and over the samples where a row has them.
 
-RESULTS_TABLE
+| Figure | Limit | Worst | At | View |
+|---|---|---|---|---|
+| read access, after trim | at most 3.5 ns | {read_access} ns | {read_access@} | extracted |
+| bitline differential at sae, after trim, 30 samples | at least 100 mV | {bitline_diff} mV | {bitline_diff@} | extracted |
+| bitline differential at code 4, 30 samples (reported) | | {bitline_diff_midcode} mV | {bitline_diff_midcode@} | extracted |
+| read SNM, 40 samples | at least 100 mV | {read_snm} mV | {read_snm@} | schematic |
+| 1-to-0 write settle | at most 1.5 ns | {write_1to0} ns | {write_1to0@} | extracted |
+| 1-to-0 write settle, mean plus 3 sigma of 30 | at most 1.5 ns | {write_1to0_mismatch} ns | {write_1to0_mismatch@} | extracted |
+| WZ energy, 1-to-0 over 0-to-1 | at most 0.25 | {wz_energy_ratio} | tt | extracted |
+| power at 200 MHz | at most 3 mW | {power} mW | tt | extracted |
+| function, pattern at every corner | 0 errors | {function} | every corner | extracted |
+| 300 MHz at tt (stretch) | 0 errors | {fmax_300} | tt | extracted |
+| sense amplifier offset, sigma of 30 | at most 15 mV | {sa_offset} mV | {sa_offset@} | schematic |
+| model access against the transistors | at most 10 % | {model_access} % | {model_access@} | model |
+| sequencer's code less the committed code | 0 | {model_trim_code} | every corner | model |
+| model fit residual | at most 0.25 step | {model_fit} | {model_fit@} | model |
+| sequencer bench failures, reset test unknown outputs | 0, 0 | {sequencer}, {sequencer_reset} | | RTL |
+| sequencer flow: route violations, setup and hold slack | 0, at least 0, at least 0 | {flow_route}, {flow_setup} ns, {flow_hold} ns | slow and fast | routed |
 
 ## Write energy
 
 The energy drawn from vddwz by one column over a whole write cycle, WZ restore included, from the model bench
 (drawn column, one write of each pattern):
 
-ENERGY_TABLE
+| Pattern (old to new) | Energy at tt |
+|---|---|
+| 0 to 0 | {e00} fJ |
+| 0 to 1 | {e01} fJ |
+| 1 to 0 | {e10} fJ |
+| 1 to 1 | {e11} fJ |
+| ACWP (75/10/10/5 %) | {acwp} fJ |
+| ACWP of a full-swing column (0-to-1 energy on every write) | {e01} fJ |
 
 The ACWP is the average column write energy for 75 % 0-to-0, 10 % 0-to-1, 10 % 1-to-0 and 5 % 1-to-1 writes. A
 column that spends a 0-to-1 write's energy on every write, as a full-swing write bitline does, is given beside it.
@@ -112,7 +137,10 @@ column that spends a 0-to-1 write's energy on every write, as a full-swing write
 
 ## Power and leakage
 
-POWER_TEXT
+Power at 200 MHz and tt, writing a checkerboard and its inverse alternately with a read and a write in every cycle,
+is {power} mW (checkerboard bench, vdd and vddwz over whole cycles, extracted column). The idle current with the
+clock stopped, taken from the transient of the model bench 1.7 ns after the last clock fall, is {idle_tt} uA at tt
+and {idle_ff} uA at ff (85 C, 1.98 V).
 
 ## Layout
 
@@ -124,6 +152,12 @@ columns abut at a pitch of 5.52 um. The decoders and control are not drawn yet.
 
 ![read at code 1](read.png)
 
-## Not met
+## Not met and not run
 
-NOT_MET
+- wz_window, a margin of our own: the least gap between a WZ edge and the read window is {wz_window} ps at ff against
+  100 ps, with the pins at their setup and hold limits. WZ edges stay outside the sensing window at every corner.
+- A whole-macro run peaks at about 4.7 GB against our own budget of 2 GB.
+- The crossing runs (`make crossings`) were made before the RWL inhibit driver was resized and have not been repeated.
+- The March element replayed on the whole macro at ss, one of the review's checks on the sequencer, has not been run.
+- The decoders, control and periphery outside the column are not drawn, so every "extracted" figure holds the drawn
+  column only.
