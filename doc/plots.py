@@ -1,6 +1,7 @@
 """Datasheet plots: trim curves from the committed model fits, read and write waveforms from the model bench at tt.
 
-Run `signoff sim signoff/swdr16x16.toml model --corner tt` first; the waveforms are read from its run folder."""
+Run `signoff sim signoff/swdr16x16.toml model --corner tt` first; the waveforms are read from its run folder, or from
+the folder given as the argument."""
 
 import sys
 from pathlib import Path
@@ -16,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from swdr.waves import load  # noqa: E402
 
-RUN = ROOT / "build/signoff/swdr16x16.sim.model/spec/model/tt"
+RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/swdr16x16.sim.model/spec/model/tt"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 RULE_MV = 45
 

@@ -152,6 +152,9 @@ columns abut at a pitch of 5.52 um. The decoders and control are not drawn yet.
 
 ![read at code 1](read.png)
 
+The plots are drawn by `doc/plots.py`: the trim curves from the committed fits, the waveforms from a `signoff sim`
+run of the model bench at tt on commit 2921c4a (column slice and write fixture with the drawn column).
+
 ## Not met and not run
 
 - wz_window, a margin of our own: the least gap between a WZ edge and the read window is {wz_window} ps at ff against
