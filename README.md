@@ -154,7 +154,7 @@ Rows of the project's own:
 | trim_guard, differential at code 1, 30 samples | slice | at least 100 mV | {trim_guard} mV | {trim_guard@} |
 | pch_rwl_margin, 30 samples | slice | at least 30 ps | {pch_rwl_margin} ps | {pch_rwl_margin@} |
 | slice_read, captured rdata, 30 samples | slice | 0 errors | {slice_read} | every corner |
-| wz_window, pattern at 45 % duty, pins at their limits | pattern | at least 100 ps | {wz_window} ps (not met, on the open list) | {wz_window@} |
+| wz_window, pattern at 45 % duty, pins at their limits | pattern | at least 100 ps | {wz_window} ps | {wz_window@} |
 | pin_setup, pin_hold | pins | at most 0.5 ns | {pin_setup} ns, {pin_hold} ns | {pin_hold@} |
 | pattern_pin_setup, pattern_pin_hold | pattern | at most 0.52 ns | {pattern_pin_setup} ns, {pattern_pin_hold} ns | |
 | model_fit, worst residual | model | at most 0.25 step | {model_fit} | {model_fit@} |
@@ -212,8 +212,10 @@ uses and calls `make test`. The sequencer's benches need Icarus Verilog 13 and t
 from the committed fits and from a `signoff sim` run of the model bench at tt.
 
 The CI run of commit 2921c4a on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing else running) took CI_USER s
-of user CPU time and CI_WALL of wall time, and ended SIGNOFF PASS for swdr_column and SIGNOFF OPEN for swdr16x16,
-with only wz_window open among the rows. Two earlier clean-clone runs of this stage, which shared the machine with
+of user CPU time and CI_WALL of wall time, and ended SIGNOFF PASS for swdr_column. For swdr16x16 it ended SIGNOFF FAIL for one reason only: wz_window,
+on the open list since the pins were driven at their limits, was met again (106.1 ps at ff), and signoff fails a
+pending row under which nothing fails. The row was then removed; the commit after the run changes only that row and
+documents. Two earlier clean-clone runs of this stage, which shared the machine with
 other simulations, took 7,437 s (934694c) and 8,090 s (742a4ff) of user CPU, so the figure moves with the load on the
 machine. signoff runs on four cores because each whole-macro run holds about 4.7 GB, over our own budget of 2 GB (on
 the open list). Both configurations use ngspice's KLU solver. For CI time the slice skips its code-1 reads when the

@@ -157,8 +157,6 @@ run of the model bench at tt on commit 2921c4a (column slice and write fixture w
 
 ## Not met and not run
 
-- wz_window, a margin of our own: the least gap between a WZ edge and the read window is {wz_window} ps at ff against
-  100 ps, with the pins at their setup and hold limits. WZ edges stay outside the sensing window at every corner.
 - A whole-macro run peaks at about 4.7 GB against our own budget of 2 GB.
 - The crossing runs (`make crossings`) were made before the RWL inhibit driver was resized and have not been repeated.
 - The March element replayed on the whole macro at ss, one of the review's checks on the sequencer, has not been run.

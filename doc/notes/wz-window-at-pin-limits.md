@@ -13,4 +13,5 @@ Attempts:
   its 30 ps row, because RWL's enable switches at the NAND's threshold while the margin is taken at 90 % of the slower
   pch_far. Not kept.
 
-The row stays on the open list with its figure.
+After read_enable was resized (doc/notes/pattern-ff-fine-step.md), which loads pch_far more, the least gap is
+106.1 ps at ff (CI run of 2921c4a), and the row is met.
