@@ -120,21 +120,21 @@ a row has them. The full table, with the spread over corners, is `build/signoff/
 
 | Row | Bench | Limit | Worst | At |
 |---|---|---|---|---|
-| read_access, clk to rdata | pattern | at most 3.5 ns | {read_access} ns | {read_access@} |
-| bitline_diff, after trim, 30 samples | slice | at least 100 mV | {bitline_diff} mV | {bitline_diff@} |
-| bitline_diff_midcode, code 4 (reported) | slice | at least 100 mV | {bitline_diff_midcode} mV | {bitline_diff_midcode@} |
-| read_snm, 40 samples | snm | at least 100 mV | {read_snm} mV | {read_snm@} |
-| write_1to0 | write | at most 1.5 ns | {write_1to0} ns | {write_1to0@} |
-| wz_energy_ratio | wz_energy | at most 0.25 | {wz_energy_ratio} | tt |
-| function_tt, function_tt_coverage | checkerboard | 0 errors, 256 bits | {function_tt} errors, {function_tt_coverage} bits | tt |
-| power | checkerboard | at most 3 mW | {power} mW | tt |
-| function, function_coverage | pattern | 0 errors, 128 bits | {function} errors, {function_coverage} bits | every corner |
-| fmax_300 (stretch) | fast | 0 errors | {fmax_300} errors | tt |
-| model_access | model | at most 10 % | {model_access} % | {model_access@} |
-| model_trim_code | model | 0 | {model_trim_code} | every corner |
-| acwp (stretch) | model | | {acwp} fJ | tt |
-| sequencer, sequencer_reset | sequencer | 0, 0 | {sequencer}, {sequencer_reset} | Icarus |
-| flow_route, flow_setup, flow_hold, flow_derate | flow | 0, 0 ns, 0 ns, 5 % | {flow_route}, {flow_setup} ns, {flow_hold} ns, {flow_derate} % | slow and fast |
+| read_access, clk to rdata | pattern | at most 3.5 ns | 3.21 ns | ss |
+| bitline_diff, after trim, 30 samples | slice | at least 100 mV | 125.5 mV | ff sample 11 |
+| bitline_diff_midcode, code 4 (reported) | slice | at least 100 mV | 482.5 mV | ff sample 19 |
+| read_snm, 40 samples | snm | at least 100 mV | 217.3 mV | sf sample 30 |
+| write_1to0 | write | at most 1.5 ns | 0.93 ns | ss |
+| wz_energy_ratio | wz_energy | at most 0.25 | 0.0803 | tt |
+| function_tt, function_tt_coverage | checkerboard | 0 errors, 256 bits | 0 errors, 272 bits | tt |
+| power | checkerboard | at most 3 mW | 2.52 mW | tt |
+| function, function_coverage | pattern | 0 errors, 128 bits | 0 errors, 176 bits | every corner |
+| fmax_300 (stretch) | fast | 0 errors | 0 errors | tt |
+| model_access | model | at most 10 % | 3.14 % | ff |
+| model_trim_code | model | 0 | 0 | every corner |
+| acwp (stretch) | model | | 22.62 fJ | tt |
+| sequencer, sequencer_reset | sequencer | 0, 0 | 0, 0 | Icarus |
+| flow_route, flow_setup, flow_hold, flow_derate | flow | 0, 0 ns, 0 ns, 5 % | 0, 0.394 ns, 0.105 ns, 5 % | slow and fast |
 
 The drawn column has its own configuration, `signoff/swdr_column.toml`, which ended SIGNOFF PASS in the same run:
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 162 devices, 199.8 fF of
@@ -145,20 +145,20 @@ Rows of the project's own:
 
 | Row | Bench | Limit | Worst | At |
 |---|---|---|---|---|
-| decoder_rows, decoder_ws_lead | decoder | 0, at least 50 ps | {decoder_rows}, {decoder_ws_lead} ps | {decoder_ws_lead@} |
-| ws_lead, wz_after_wwl | write | at least 50 ps, at least 0 ps | {ws_lead} ps, {wz_after_wwl} ps | {ws_lead@} |
-| write_patterns, write_hold | write | 0 errors | {write_patterns}, {write_hold} | every corner |
-| write_1to0_mismatch, mean plus 3 sigma of 30 | write_mc | at most 1.5 ns | {write_1to0_mismatch} ns | {write_1to0_mismatch@} |
-| write_mc_final, 30 samples | write_mc | 0 errors | {write_mc_final} | fs and ss |
-| sa_offset, sigma of 30 | sa_offset | at most 15 mV | {sa_offset} mV | {sa_offset@} |
-| trim_guard, differential at code 1, 30 samples | slice | at least 100 mV | {trim_guard} mV | {trim_guard@} |
-| pch_rwl_margin, 30 samples | slice | at least 30 ps | {pch_rwl_margin} ps | {pch_rwl_margin@} |
-| slice_read, captured rdata, 30 samples | slice | 0 errors | {slice_read} | every corner |
-| wz_window, pattern at 45 % duty, pins at their limits | pattern | at least 100 ps | {wz_window} ps | {wz_window@} |
-| pin_setup, pin_hold | pins | at most 0.5 ns | {pin_setup} ns, {pin_hold} ns | {pin_hold@} |
-| pattern_pin_setup, pattern_pin_hold | pattern | at most 0.52 ns | {pattern_pin_setup} ns, {pattern_pin_hold} ns | |
-| model_fit, worst residual | model | at most 0.25 step | {model_fit} | {model_fit@} |
-| model_dv_rises, model_read | model | 1, 0 errors | {model_dv_rises}, {model_read} | every corner |
+| decoder_rows, decoder_ws_lead | decoder | 0, at least 50 ps | 0, 72 ps | ff |
+| ws_lead, wz_after_wwl | write | at least 50 ps, at least 0 ps | 73.45 ps, 474.1 ps | ff |
+| write_patterns, write_hold | write | 0 errors | 0, 0 | every corner |
+| write_1to0_mismatch, mean plus 3 sigma of 30 | write_mc | at most 1.5 ns | 1.19 ns | ss, 3sigma of 30 samples |
+| write_mc_final, 30 samples | write_mc | 0 errors | 0 | fs and ss |
+| sa_offset, sigma of 30 | sa_offset | at most 15 mV | 9.56 mV | ff, sigma of 30 samples |
+| trim_guard, differential at code 1, 30 samples | slice | at least 100 mV | 125.5 mV | ff sample 11 |
+| pch_rwl_margin, 30 samples | slice | at least 30 ps | 39.17 ps | ff sample 14 |
+| slice_read, captured rdata, 30 samples | slice | 0 errors | 0 | every corner |
+| wz_window, pattern at 45 % duty, pins at their limits | pattern | at least 100 ps | 106.1 ps | ff |
+| pin_setup, pin_hold | pins | at most 0.5 ns | -0.115 ns, 0.26 ns | ss |
+| pattern_pin_setup, pattern_pin_hold | pattern | at most 0.52 ns | 0.495 ns, 0.503 ns | |
+| model_fit, worst residual | model | at most 0.25 step | 0.135 | ff |
+| model_dv_rises, model_read | model | 1, 0 errors | 1, 0 | every corner |
 
 The planted faults were caught in the same run: the WWL driver enabled from the row select (ws_lead), the swap of trim
 bits 0 and 1 at the replica load (model_fit) and the sequencer without its guard step (sequencer).
@@ -221,7 +221,7 @@ machine. signoff runs on four cores because each whole-macro run holds about 4.7
 the open list). Both configurations use ngspice's KLU solver. For CI time the slice skips its code-1 reads when the
 trimmed code is 1 (the runs would be the same), ends its code-4 run 0.8 ns after the second sae at ss, sa_offset ramps
 over 30 cycles each way (about 2.7 mV of differential a cycle, so a range of about 40 mV, against a largest offset of
-24.7 mV over its 150 samples, which did not move) and the checkerboard runs 18 cycles (272 bits, 2.46 mW at tt).
+24.7 mV over its 150 samples, which did not move) and the checkerboard runs 18 cycles (272 bits).
 The slice, write and write_mc step at 20 ps, the decoder at 25 ps and the whole-macro benches at 50 ps. A 50 ps step
 hid the read failure at ff described in doc/notes/pattern-ff-fine-step.md, so the pattern at ff was run again at
 25 ps after the fix, outside CI: 0 errors, read access 1.70 ns.

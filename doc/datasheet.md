@@ -69,9 +69,9 @@ Setup and hold are given at the macro pins against the rising edge of clk, 50 % 
 
 | Parameter | Limit | Needed, worst corner | Run |
 |---|---|---|---|
-| input setup | 0.5 ns | {pin_setup} ns at {pin_setup@} | pins bench, schematic |
-| input hold | 0.5 ns | {pin_hold} ns at {pin_hold@} | pins bench, schematic |
-| read access, clk to rdata | 3.5 ns | {read_access} ns at {read_access@} | pattern bench, extracted column |
+| input setup | 0.5 ns | -0.115 ns at ff | pins bench, schematic |
+| input hold | 0.5 ns | 0.26 ns at ss | pins bench, schematic |
+| read access, clk to rdata | 3.5 ns | 3.21 ns at ss | pattern bench, extracted column |
 
 A negative setup means that an input may change shortly after the clock edge and still be captured. The pattern
 bench drives every input pin at exactly these limits (the cycle's value from 0.5 ns before to 0.5 ns after the edge,
@@ -82,8 +82,8 @@ its complement outside) and reads back with 0 errors at every corner.
 Read access is t_clk_wl + t_wl_sae(code) + t_sae_q. Only t_wl_sae depends on the trim code, through the load on the
 replica bitline. Each code must leave at least 45 mV of bitline differential at sense enable, and the code in use is
 the first code that passes plus one guard step. Code 0 already passes at every corner, so every corner uses code 1,
-which leaves {bitline_diff} mV or more at {bitline_diff@} under mismatch (30 samples a corner). The untrimmed mid code
-(4) leaves {bitline_diff_midcode} mV or more.
+which leaves 125.5 mV or more at ff sample 11 under mismatch (30 samples a corner). The untrimmed mid code
+(4) leaves 482.5 mV or more.
 
 ![differential and access against code](trim.png)
 
@@ -99,22 +99,22 @@ the same run. Worst is over the five corners, and over the samples where a row h
 
 | Figure | Limit | Worst | At | View |
 |---|---|---|---|---|
-| read access, after trim | at most 3.5 ns | {read_access} ns | {read_access@} | extracted |
-| bitline differential at sae, after trim, 30 samples | at least 100 mV | {bitline_diff} mV | {bitline_diff@} | extracted |
-| bitline differential at code 4, 30 samples (reported) | | {bitline_diff_midcode} mV | {bitline_diff_midcode@} | extracted |
-| read SNM, 40 samples | at least 100 mV | {read_snm} mV | {read_snm@} | schematic |
-| 1-to-0 write settle | at most 1.5 ns | {write_1to0} ns | {write_1to0@} | extracted |
-| 1-to-0 write settle, mean plus 3 sigma of 30 | at most 1.5 ns | {write_1to0_mismatch} ns | {write_1to0_mismatch@} | extracted |
-| WZ energy, 1-to-0 over 0-to-1 | at most 0.25 | {wz_energy_ratio} | tt | extracted |
-| power at 200 MHz | at most 3 mW | {power} mW | tt | extracted |
-| function, pattern at every corner | 0 errors | {function} | every corner | extracted |
-| 300 MHz at tt (stretch) | 0 errors | {fmax_300} | tt | extracted |
-| sense amplifier offset, sigma of 30 | at most 15 mV | {sa_offset} mV | {sa_offset@} | schematic |
-| model access against the transistors | at most 10 % | {model_access} % | {model_access@} | model |
-| sequencer's code less the committed code | 0 | {model_trim_code} | every corner | model |
-| model fit residual | at most 0.25 step | {model_fit} | {model_fit@} | model |
-| sequencer bench failures, reset test unknown outputs | 0, 0 | {sequencer}, {sequencer_reset} | | RTL |
-| sequencer flow: route violations, setup and hold slack | 0, at least 0, at least 0 | {flow_route}, {flow_setup} ns, {flow_hold} ns | slow and fast | routed |
+| read access, after trim | at most 3.5 ns | 3.21 ns | ss | extracted |
+| bitline differential at sae, after trim, 30 samples | at least 100 mV | 125.5 mV | ff sample 11 | extracted |
+| bitline differential at code 4, 30 samples (reported) | | 482.5 mV | ff sample 19 | extracted |
+| read SNM, 40 samples | at least 100 mV | 217.3 mV | sf sample 30 | schematic |
+| 1-to-0 write settle | at most 1.5 ns | 0.93 ns | ss | extracted |
+| 1-to-0 write settle, mean plus 3 sigma of 30 | at most 1.5 ns | 1.19 ns | ss, 3sigma of 30 samples | extracted |
+| WZ energy, 1-to-0 over 0-to-1 | at most 0.25 | 0.0803 | tt | extracted |
+| power at 200 MHz | at most 3 mW | 2.52 mW | tt | extracted |
+| function, pattern at every corner | 0 errors | 0 | every corner | extracted |
+| 300 MHz at tt (stretch) | 0 errors | 0 | tt | extracted |
+| sense amplifier offset, sigma of 30 | at most 15 mV | 9.56 mV | ff, sigma of 30 samples | schematic |
+| model access against the transistors | at most 10 % | 3.14 % | ff | model |
+| sequencer's code less the committed code | 0 | 0 | every corner | model |
+| model fit residual | at most 0.25 step | 0.135 | ff | model |
+| sequencer bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | RTL |
+| sequencer flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 0.394 ns, 0.105 ns | slow and fast | routed |
 
 ## Write energy
 
@@ -123,12 +123,12 @@ The energy drawn from vddwz by one column over a whole write cycle, WZ restore i
 
 | Pattern (old to new) | Energy at tt |
 |---|---|
-| 0 to 0 | {e00} fJ |
-| 0 to 1 | {e01} fJ |
-| 1 to 0 | {e10} fJ |
-| 1 to 1 | {e11} fJ |
-| ACWP (75/10/10/5 %) | {acwp} fJ |
-| ACWP of a full-swing column (0-to-1 energy on every write) | {e01} fJ |
+| 0 to 0 | 0.083 fJ |
+| 0 to 1 | 142.7 fJ |
+| 1 to 0 | 11.36 fJ |
+| 1 to 1 | 142.9 fJ |
+| ACWP (75/10/10/5 %) | 22.62 fJ |
+| ACWP of a full-swing column (0-to-1 energy on every write) | 142.7 fJ |
 
 The ACWP is the average column write energy for 75 % 0-to-0, 10 % 0-to-1, 10 % 1-to-0 and 5 % 1-to-1 writes. A
 column that spends a 0-to-1 write's energy on every write, as a full-swing write bitline does, is given beside it.
@@ -138,9 +138,9 @@ column that spends a 0-to-1 write's energy on every write, as a full-swing write
 ## Power and leakage
 
 Power at 200 MHz and tt, writing a checkerboard and its inverse alternately with a read and a write in every cycle,
-is {power} mW (checkerboard bench, vdd and vddwz over whole cycles, extracted column). The idle current with the
-clock stopped, taken from the transient of the model bench 1.7 ns after the last clock fall, is {idle_tt} uA at tt
-and {idle_ff} uA at ff (85 C, 1.98 V).
+is 2.52 mW (checkerboard bench, vdd and vddwz over whole cycles, extracted column). The idle current with the
+clock stopped, taken from the transient of the model bench 1.7 ns after the last clock fall, is 6.82 uA at tt
+and 31.5 uA at ff (85 C, 1.98 V).
 
 ## Layout
 
