@@ -73,7 +73,7 @@ Setup and hold are given at the macro pins against the rising edge of clk, 50 % 
 | input hold | 0.5 ns | 0.26 ns at ss | pins bench, schematic |
 | read access, clk to rdata | 3.5 ns | 3.21 ns at ss | pattern bench, extracted column |
 
-A negative setup means that an input may change shortly after the clock edge and still be captured. The pattern
+A negative setup means that new data may arrive shortly after the clock edge and still be captured. The pattern
 bench drives every input pin at exactly these limits (the cycle's value from 0.5 ns before to 0.5 ns after the edge,
 its complement outside) and reads back with 0 errors at every corner.
 
