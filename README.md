@@ -211,8 +211,8 @@ uses and calls `make test`. The sequencer's benches need Icarus Verilog 13 and t
 `$FLOW_HOME`, both as they come with the machine. `doc/plots.py` draws the datasheet's plots (it needs matplotlib)
 from the committed fits and from a `signoff sim` run of the model bench at tt.
 
-The CI run of commit 2921c4a on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing else running) took CI_USER s
-of user CPU time and CI_WALL of wall time, and ended SIGNOFF PASS for swdr_column. For swdr16x16 it ended SIGNOFF FAIL for one reason only: wz_window,
+The CI run of commit 2921c4a on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing else running) took 6,926 s
+of user CPU time (1.92 hours) and 37.5 minutes of wall time, and ended SIGNOFF PASS for swdr_column. For swdr16x16 it ended SIGNOFF FAIL for one reason only: wz_window,
 on the open list since the pins were driven at their limits, was met again (106.1 ps at ff), and signoff fails a
 pending row under which nothing fails. The row was then removed; the commit after the run changes only that row and
 documents. Two earlier clean-clone runs of this stage, which shared the machine with
