@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model.fit import access, dv  # noqa: E402
 from swdr.waves import load  # noqa: E402
 
 RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/swdr16x16.sim.model/spec/model/tt"
@@ -36,10 +37,8 @@ def trim_plot():
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
         p = params(corner)
-        dv = p["dv0_mv"] + p["dv1_mv"] * code + p["dv2_mv"] * code**2
-        access = p["t_clk_wl_ns"] + p["t_wl_sae0_ns"] + p["t_wl_sae1_ns"] * code + p["t_wl_sae2_ns"] * code**2 + p["t_sae_q_ns"]
-        left.plot(code, dv, marker="o", markersize=3, label=corner)
-        right.plot(code, access, marker="o", markersize=3, label=corner)
+        left.plot(code, dv(p, code), marker="o", markersize=3, label=corner)
+        right.plot(code, access(p, code), marker="o", markersize=3, label=corner)
     left.axhline(RULE_MV, color="grey", linestyle="--", linewidth=0.8)
     left.text(7, RULE_MV + 15, "pass rule 45 mV", ha="right", fontsize=7, color="grey")
     right.axhline(3.5, color="grey", linestyle="--", linewidth=0.8)

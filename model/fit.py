@@ -17,6 +17,19 @@ class FitError(ValueError):
     """A block run's output is missing, garbled or incomplete."""
 
 
+# MODEL EQUATIONS
+def t_wl_sae(params, code):
+    return params["t_wl_sae0_ns"] + params["t_wl_sae1_ns"] * code + params["t_wl_sae2_ns"] * code * code
+
+
+def access(params, code):
+    return params["t_clk_wl_ns"] + t_wl_sae(params, code) + params["t_sae_q_ns"]
+
+
+def dv(params, code):
+    return params["dv0_mv"] + params["dv1_mv"] * code + params["dv2_mv"] * code * code
+
+
 @dataclass
 class Fit:
     params: dict
@@ -30,14 +43,13 @@ class Fit:
         return max(self.t_residual_steps, self.dv_residual_steps)
 
     def t_wl_sae(self, code):
-        p = self.params
-        return p["t_wl_sae0_ns"] + p["t_wl_sae1_ns"] * code + p["t_wl_sae2_ns"] * code * code
+        return t_wl_sae(self.params, code)
 
     def access(self, code):
-        return self.params["t_clk_wl_ns"] + self.t_wl_sae(code) + self.params["t_sae_q_ns"]
+        return access(self.params, code)
 
     def dv(self, code):
-        return self.params["dv0_mv"] + self.params["dv1_mv"] * code + self.params["dv2_mv"] * code * code
+        return dv(self.params, code)
 
 
 def figures(text, source="run"):

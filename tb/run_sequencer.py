@@ -9,6 +9,9 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.fit import KEYS, access, dv  # noqa: E402
 SEQUENCER = ROOT / "rtl" / "trim_sequencer.sv"
 MODEL = ROOT / "model" / "swdr16x16.sv"
 BENCH = ROOT / "tb" / "sequencer_tb.sv"
@@ -26,8 +29,6 @@ CASE_TABLES = tuple(ROOT / "tests" / "cases" / (name + ".txt") for name in (
     "model_all_fail",
 ))
 
-KEYS = ("vdd_v", "rule_mv", "t_clk_wl_ns", "t_wl_sae0_ns", "t_wl_sae1_ns", "t_wl_sae2_ns", "t_sae_q_ns",
-        "dv0_mv", "dv1_mv", "dv2_mv", "e00_fj", "e01_fj", "e10_fj", "e11_fj")
 CODES = range(8)
 
 
@@ -72,15 +73,6 @@ def read_params(path):
     if not path.is_file():
         raise FileNotFoundError("parameter table %s does not exist" % path)
     return parse_params(path.read_text(), str(path))
-
-
-def dv(params, code):
-    return params["dv0_mv"] + params["dv1_mv"] * code + params["dv2_mv"] * code * code
-
-
-def access(params, code):
-    t_wl_sae = params["t_wl_sae0_ns"] + params["t_wl_sae1_ns"] * code + params["t_wl_sae2_ns"] * code * code
-    return params["t_clk_wl_ns"] + t_wl_sae + params["t_sae_q_ns"]
 
 
 def expected_pick(params):
