@@ -35,6 +35,23 @@ def _bus(waves, stem, width, when, vdd):
     return sum(_level(waves, f"{stem}{bit}", when, vdd) << bit for bit in range(width))
 
 
+def _settle(waves, bit, expected, start, end, vdd):
+    """How rdata{bit} reads between the clk rises start and end: (right, access).
+
+    right is whether the bit holds its expected level at end. access is the time from start to the bit's last
+    crossing of mid-supply towards that level, so that a glitch counts until the bit settles; it is None where the
+    bit is wrong at end or already held the level at start."""
+    if _level(waves, f"rdata{bit}", end, vdd) != expected:
+        return False, None
+    if _level(waves, f"rdata{bit}", start, vdd) == expected:
+        return True, None
+    edge = "rise" if expected else "fall"
+    times = [t for t in crossings(waves.time, waves[f"rdata{bit}"], vdd / 2, edge) if start < t <= end]
+    if not times:
+        raise WaveError(f"rdata{bit} changed between {start:.4g} s and {end:.4g} s without crossing mid-supply")
+    return True, times[-1] - start
+
+
 def check(waves, vdd):
     """Registers the pins at each clk rise and holds rdata, at the next rise, to what the memory must return."""
     rises = crossings(waves.time, waves["clk"], vdd / 2, "rise")
@@ -58,15 +75,14 @@ def check(waves, vdd):
             continue
         for bit in range(BITS):
             expected = bool(held >> bit & 1)
-            if _level(waves, f"rdata{bit}", end, vdd) != expected:
+            right, access = _settle(waves, bit, expected, start, end, vdd)
+            if not right:
                 result.errors += 1
                 result.misses.append((cycle, bit, int(expected)))
                 continue
             result.bits_checked += 1
-            if read and _level(waves, f"rdata{bit}", start, vdd) != expected:
-                edge = "rise" if expected else "fall"
-                times = [t for t in crossings(waves.time, waves[f"rdata{bit}"], vdd / 2, edge) if start < t <= end]
-                result.access.append((times[0] - start, bit, cycle))
+            if read and access is not None:
+                result.access.append((access, bit, cycle))
     result.bits_checked += result.errors
     return result
 
@@ -108,15 +124,11 @@ def known_reads(waves, vdd, words):
         if word is None:
             continue
         for bit in range(BITS):
-            expected = bool(word >> bit & 1)
-            if _level(waves, f"rdata{bit}", end, vdd) != expected:
+            right, access = _settle(waves, bit, bool(word >> bit & 1), start, end, vdd)
+            if not right:
                 wrong += 1
-                continue
-            if _level(waves, f"rdata{bit}", start, vdd) == expected:
-                continue
-            edge = "rise" if expected else "fall"
-            times = [t for t in crossings(waves.time, waves[f"rdata{bit}"], vdd / 2, edge) if start < t <= end]
-            slowest = max(slowest or 0.0, times[-1] - start)
+            elif access is not None:
+                slowest = max(slowest or 0.0, access)
     if slowest is None:
         raise WaveError("no rdata bit changed on a correct read, so there is no access time")
     return slowest, wrong

@@ -65,6 +65,18 @@ def test_worst_bit_wins_in_either_order():
         assert result.t_access == pytest.approx(3.0e-9, abs=5e-12)
 
 
+def test_a_glitch_counts_until_the_bit_settles():
+    # Bit 0 rises early, falls back and rises again: access runs to the last rise, and both checkers agree.
+    cycles = [dict(we=1, waddr=2, wdata=0x0001), dict(re=1, raddr=2), {}]
+    rises = [k * PERIOD + 1e-9 for k in range(4)]
+    outputs = {0: [(rises[1] + 1.0e-9, 1), (rises[1] + 1.5e-9, 0), (rises[1] + 2.2e-9, 1)]}
+    waves, _ = macro(cycles, outputs)
+    assert readback.check(waves, VDD).t_access == pytest.approx(2.2e-9, abs=5e-12)
+    slowest, wrong = readback.known_reads(waves, VDD, (None, 0x0001))
+    assert wrong == 0
+    assert slowest == pytest.approx(2.2e-9, abs=5e-12)
+
+
 def test_wrong_bit_and_lost_hold_are_errors():
     cycles = [dict(we=1, waddr=5, wdata=0x0001), dict(re=1, raddr=5), dict(), {}]
     rises = [k * PERIOD + 1e-9 for k in range(5)]
