@@ -19,19 +19,7 @@ module sequencer_reset_tb;
     logic        done;
     logic        flag;
 
-    trim_sequencer sequencer (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .rdata (rdata),
-        .we    (we),
-        .waddr (waddr),
-        .wdata (wdata),
-        .re    (re),
-        .raddr (raddr),
-        .trim  (trim),
-        .done  (done),
-        .flag  (flag)
-    );
+    trim_sequencer sequencer (.*);  // every port by its own name
 
     integer unknown_outputs = 0;
     integer samples = 0;
@@ -66,6 +54,19 @@ module sequencer_reset_tb;
         end
     endtask
 
+    // Holds reset for some rises with rdata unknown, then releases it at a fall and runs.
+    task automatic release_after(input integer reset_cycles, input string reset_phase,
+                                 input integer run_cycles, input string run_phase);
+        repeat (reset_cycles) begin
+            @(posedge clk);
+            #0.5 check(reset_phase);
+        end
+        @(negedge clk);
+        rdata = $urandom;
+        rst_n = 1'b1;
+        run(run_cycles, run_phase);
+    endtask
+
     integer seed;
 
     initial begin
@@ -83,16 +84,7 @@ module sequencer_reset_tb;
 
         clk = 1'b0;
         clock_running = 1'b1;
-        repeat (4) begin
-            @(posedge clk);
-            #0.5 check("reset, unknown rdata");
-        end
-
-        // RELEASE AND RUN
-        @(negedge clk);
-        rdata = $urandom;
-        rst_n = 1'b1;
-        run(MARCH_CYCLES, "after reset");
+        release_after(4, "reset, unknown rdata", MARCH_CYCLES, "after reset");
 
         // RESET IN MID-MARCH
         // Asserted off the clock edge, so the asynchronous path is what clears the outputs.
@@ -100,14 +92,7 @@ module sequencer_reset_tb;
         #1.3 rst_n = 1'b0;
         rdata = 16'hxxxx;
         #0.2 check("mid-march reset");
-        repeat (3) begin
-            @(posedge clk);
-            #0.5 check("mid-march reset, unknown rdata");
-        end
-        @(negedge clk);
-        rdata = $urandom;
-        rst_n = 1'b1;
-        run(RUN_CYCLES, "after second reset");
+        release_after(3, "mid-march reset, unknown rdata", RUN_CYCLES, "after second reset");
         if (done !== 1'b1)
             $display("note: done not raised by the end of the run");
 
