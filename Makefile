@@ -8,9 +8,10 @@ COLUMN_CELLS := swdr_cell rbl_precharge wz_driver sense_amp
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-STIMULUS := benches/pattern_stimulus.spice benches/checkerboard_stimulus.spice benches/fast_stimulus.spice
+STIMULUS := benches/pattern_stimulus.spice benches/checkerboard_stimulus.spice benches/fast_stimulus.spice \
+	benches/march_stimulus.spice
 
-.PHONY: all netlists layout generated sim test pytest signoff model-params trim trim-search sequencer crossings deps clean
+.PHONY: all netlists layout generated sim test pytest signoff model-params trim trim-search sequencer march-trace march crossings deps clean
 all: netlists layout generated
 
 # NETLISTS
@@ -48,7 +49,7 @@ generated: spice/array.spice $(STIMULUS)
 spice/array.spice spice/column.spice &: spice/regular.py
 	$(PYTHON) $<
 
-$(STIMULUS) &: benches/stimulus.py
+$(STIMULUS) &: benches/stimulus.py benches/march_trace.txt
 	$(PYTHON) $<
 
 # RUNS
@@ -61,7 +62,7 @@ sim: all
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Four runs at a time: a whole-macro run holds about 4.7 GB, so eight at once exhaust 24 GB.
+# Four runs at a time: a whole-macro run holds about 3.7 GB, so eight at once exhaust 24 GB.
 signoff: all
 	signoff run -j 4 $(COLUMN_CONFIG)
 	signoff run -j 4 $(CONFIG)
@@ -90,6 +91,17 @@ sequencer:
 	$(PYTHON) tb/run_sequencer.py
 
 # Outside CI: about four hours of CPU.
+# MARCH REPLAY
+# The sequencer's pins on the slow corner's model, then those pins on the whole macro at ss, outside CI: at code 0,
+# the first that the sequencer tries there, and at code 1, the committed code.
+march-trace:
+	$(PYTHON) tb/run_sequencer.py --pick model/params/ss.txt --trace benches/march_trace.txt
+
+march: all
+	mkdir -p build/march
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "march"\ndeck = "benches/march.sp"\npost = "python3 -m swdr.readback march.txt"\n'; } > build/march/march.toml
+	signoff sim build/march/march.toml march --corner ss --at trim_code=0,1 -j 2 --out build/march/ss
+
 crossings: all
 	$(PYTHON) crossings/run.py -j 4
 

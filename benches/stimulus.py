@@ -23,11 +23,34 @@ PATTERN = [
 CHECKER = [(word, 0x5555 if word % 2 == 0 else 0xAAAA, word - 1 if word else None) for word in range(16)]
 CHECKER += [(word, 0xAAAA if word % 2 == 0 else 0x5555, (word - 1) % 16) for word in range(2)]
 
+# MARCH REPLAY
+# The sequencer's own pins at the slow corner, from its bench on the model (make march-trace): the up w0 element,
+# the whole up (r0,w1) element with each write beside the next word's read, and the first four reads of up (r1,w0).
+# One idle cycle follows, so that the last read is held to its data at a clk rise.
+MARCH_TRACE = Path(__file__).with_name("march_trace.txt")
+MARCH_CYCLES = range(1, 37)
+
+
+def march_program(path=MARCH_TRACE, cycles=MARCH_CYCLES):
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if len(lines) < cycles.stop:
+        raise ValueError(f"{path}: {len(lines)} cycles traced, the replay needs {cycles.stop}")
+    program = []
+    for fields in (lines[cycle] for cycle in cycles):
+        if len(fields) != 6:
+            raise ValueError(f"{path}: a trace line has {len(fields)} fields, not 6: {' '.join(fields)}")
+        we, waddr, wdata, re, raddr, _ = fields
+        program.append((int(waddr, 16) if we == "1" else None, int(wdata, 16) if we == "1" else None,
+                        int(raddr, 16) if re == "1" else None))
+    return program + [(None, None, None)]
+
+
 # (program, period, pins held only inside the datasheet's setup and hold window)
 BENCHES = {
     "pattern": (PATTERN, 5e-9, True),
     "checkerboard": (CHECKER, 5e-9, False),
     "fast": (PATTERN, 10e-9 / 3, False),
+    "march": (march_program(), 5e-9, False),
 }
 
 # PIN WINDOW

@@ -134,11 +134,13 @@ def compile_bench(workdir, sources, output):
     return target
 
 
-def run_table(compiled, table, workdir):
-    """Run the sequencer bench on one table; (failures, code, flag)."""
+def run_table(compiled, table, workdir, trace=None):
+    """Run the sequencer bench on one table; (failures, code, flag). With trace, the bench also writes the pins
+    that the macro captures at each rise to that file."""
     name = table_name(table)
     params = read_params(table)
-    output = _run(["vvp", "-n", str(compiled), "+params=%s" % Path(table).resolve(), "+name=%s" % name],
+    extra = ["+trace=%s" % Path(trace).resolve()] if trace else []
+    output = _run(["vvp", "-n", str(compiled), "+params=%s" % Path(table).resolve(), "+name=%s" % name] + extra,
                   Path(workdir) / ("sequencer_%s.log" % name), workdir)
     result = parse_result(output, name)
 
@@ -175,9 +177,13 @@ def main(argv=None):
                         help="model parameter tables (default: the five corners and the cases in tests/cases)")
     parser.add_argument("--pick", type=Path, metavar="TABLE",
                         help="run the sequencer on one table and print its code and flag")
+    parser.add_argument("--trace", type=Path, metavar="FILE",
+                        help="with --pick, also write the macro's pins at each clk rise to FILE")
     args = parser.parse_args(argv)
     if args.pick and args.tables:
         parser.error("--pick takes one table and no others")
+    if args.trace and not args.pick:
+        parser.error("--trace needs --pick")
 
     try:
         workdir = work_folder()
@@ -195,7 +201,7 @@ def main(argv=None):
         failures = 0
         picks = []
         for table in tables:
-            table_failures, code, flag = run_table(compiled, table, workdir)
+            table_failures, code, flag = run_table(compiled, table, workdir, args.trace)
             failures += table_failures
             picks.append((table_name(table), code, flag))
 
