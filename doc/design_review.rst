@@ -65,8 +65,11 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - Same-word read and write is outside the specification; the readback checker refuses such a stimulus. The
        model drives the word and rdata to X on a same-word read and write. The sequencer reads word i in one cycle
        and writes it in the next, beside the read of word i+1, with a bubble where March elements meet.
-     - The sequencer bench checks every cycle for a read and a write of one word and fails on any X. The replay of
-       one March element on the whole macro at ss has not been run.
+     - The sequencer bench checks every cycle for a read and a write of one word and fails on any X. `make march`
+       replays the sequencer's own pins (its bench on the ss fit: up w0, the whole up r0,w1 with each write beside
+       the next read, and four reads of up r1,w0) on the whole macro at ss with the extracted column, outside CI.
+       On commit 5f9bbd7: 0 errors over 336 bits at code 0 and at code 1, access 3.13 and 3.20 ns. The same-cycle
+       schedule itself was not replayed on transistors.
    * - R9
      - The model's rows could not fail and a trim-bit swap moved nothing.
      - Medium
@@ -90,7 +93,8 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - Read access at ss assumed a fast register, and CI time was short of its own rate.
      - Medium
      - Registers budgeted at 0.75 ns at ss; whole-macro runs held to 12 cycles (20 at typical). A whole-macro run
-       peaks at about 4.7 GB, over our budget of 2 GB, so signoff runs four at a time; the bound stays on the open list.
+       peaks at 3.70 GB, over our budget of 2 GB, so signoff runs four at a time; three attempts showed the bound out
+       of reach with the kit's models in ngspice, and it stays on the open list as unmet.
      - pattern at five corners and at ss with code 7 (recorded); CI wall time recorded in the README.
    * - R13
      - A minimum N4 cannot write a 0 within 1.5 ns when cold.

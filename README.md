@@ -108,6 +108,14 @@ self-checking bench (`tb/sequencer_tb.sv`) on the five committed fits and on sev
 sequencer through the stock OpenROAD-flow-scripts flow for sky130hd, repairing at the slow and fast Liberty corners
 with a 5 % derate on cells and nets, and times the routed design at each corner in a session of its own.
 
+`make march` replays the sequencer's own pins on the whole macro at ss, outside CI. `make march-trace` writes them
+from the sequencer's bench on the ss fit (`benches/march_trace.txt`), and the replay takes its first 36 cycles: the
+up w0 element, the whole up r0,w1 element with each write beside the read of the next word, and the first four reads
+of up r1,w0, then one idle cycle. The checker of the pattern bench holds rdata to a behavioural memory. On commit
+5f9bbd7 (whole macro on transistors with the extracted column, ss, 1.62 V, 0 C) it read 0 errors over 336 bits at
+code 0, the first code the sequencer tries, and at code 1, the committed code, with access 3.13 and 3.20 ns. Each
+run took about 570 s of CPU.
+
 ## Results
 
 Unless a line says otherwise, every figure below is from the CI run of `.ci/run` on a clean clone of commit 2921c4a
@@ -204,8 +212,9 @@ Other targets are `make netlists` (xschem to `build/netlists/`), `make layout` (
 `build/layout/column.gds`), `make generated` (regenerates the typed-out SPICE and the bench stimulus and checks that
 they match the committed files), `make model-params` (the model bench at each corner, whose fits it copies to
 `model/params/`), `make trim` (the sequencer's pick on those fits, written to `trim/codes.spice`), `make trim-search`
-(the same pick on transistors, into `build/trim/`), `make sequencer` (the sequencer's benches alone) and `make
-crossings` (about four hours of CPU). CI runs none of these targets itself: `signoff run` runs the model bench, the
+(the same pick on transistors, into `build/trim/`), `make sequencer` (the sequencer's benches alone), `make
+march-trace` and `make march` (the March replay above, about 20 minutes of CPU) and `make crossings` (about four
+hours of CPU). CI runs none of these targets itself: `signoff run` runs the model bench, the
 sequencer's benches and the flow as benches of `signoff/swdr16x16.toml`. CI runs `.ci/run`, which installs what it
 uses and calls `make test`. The sequencer's benches need Icarus Verilog 13 and the flow needs OpenROAD-flow-scripts in
 `$FLOW_HOME`, both as they come with the machine. `doc/plots.py` draws the datasheet's plots (it needs matplotlib)
@@ -217,8 +226,9 @@ on the open list since the pins were driven at their limits, was met again (106.
 pending row under which nothing fails. The row was then removed; the commit after the run changes only that row and
 documents. Two earlier clean-clone runs of this stage, which shared the machine with
 other simulations, took 7,437 s (934694c) and 8,090 s (742a4ff) of user CPU, so the figure moves with the load on the
-machine. signoff runs on four cores because each whole-macro run holds about 4.7 GB, over our own budget of 2 GB (on
-the open list). Both configurations use ngspice's KLU solver. For CI time the slice skips its code-1 reads when the
+machine. signoff runs on four cores because each whole-macro run holds about 3.7 GB (3.70 GB in the March replay at ss),
+over our own budget of 2 GB, which stays on the open list as out of reach with the kit's models in ngspice
+(doc/notes/whole-macro-memory.md). Both configurations use ngspice's KLU solver. For CI time the slice skips its code-1 reads when the
 trimmed code is 1 (the runs would be the same), ends its code-4 run 0.8 ns after the second sae at ss, sa_offset ramps
 over 30 cycles each way (about 2.7 mV of differential a cycle, so a range of about 40 mV, against a largest offset of
 24.7 mV over its 150 samples, which did not move) and the checkerboard runs 18 cycles (272 bits).

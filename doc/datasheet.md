@@ -90,6 +90,10 @@ which leaves 125.5 mV or more at ff sample 11 under mismatch (30 samples a corne
 The curves are the model's fits (model bench, column slice with the drawn column, nominal). At ss, codes 4 and above
 would exceed 3.5 ns.
 
+The sequencer's March, replayed from its own pins on the whole macro at ss (`make march` on commit 5f9bbd7, extracted
+column, nominal, outside CI; up w0, up r0,w1 with each write beside the next word's read, and four reads of up r1,w0),
+read 0 errors over 336 bits at code 0 and at code 1, with access 3.13 and 3.20 ns.
+
 ## Results
 
 Every figure is from the CI run of `.ci/run` on a clean clone of commit 2921c4a (2026-12-24). "Extracted" means
@@ -157,8 +161,9 @@ run of the model bench at tt on commit 2921c4a (column slice and write fixture w
 
 ## Not met and not run
 
-- A whole-macro run peaks at about 4.7 GB against our own budget of 2 GB.
+- A whole-macro run peaks at 3.70 GB (the March replay at ss: the macro as schematics with the drawn column extracted) against our own
+  budget of 2 GB. The kit's devices cost 0.76 MB each in ngspice, so the budget is out of reach for a macro of about
+  4,100 devices; it stays unmet.
 - The crossing runs (`make crossings`) were made before the RWL inhibit driver was resized and have not been repeated.
-- The March element replayed on the whole macro at ss, one of the review's checks on the sequencer, has not been run.
 - The decoders, control and periphery outside the column are not drawn, so every "extracted" figure holds the drawn
   column only.
