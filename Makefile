@@ -9,7 +9,7 @@ COLUMN_CELLS := swdr_cell rbl_precharge wz_driver sense_amp
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 STIMULUS := benches/pattern_stimulus.spice benches/checkerboard_stimulus.spice benches/fast_stimulus.spice \
-	benches/march_stimulus.spice
+	benches/march_stimulus.spice benches/march_same_cycle_stimulus.spice
 
 .PHONY: all netlists layout generated sim test pytest signoff model-params trim trim-search sequencer march-trace march crossings deps clean
 all: netlists layout generated
@@ -93,14 +93,16 @@ sequencer:
 # Outside CI: about four hours of CPU.
 # MARCH REPLAY
 # The sequencer's pins on the slow corner's model, then those pins on the whole macro at ss, outside CI: at code 0,
-# the first that the sequencer tries there, and at code 1, the committed code.
+# the first that the sequencer tries there, and at code 1, the committed code. Beside them, the same words with each
+# read and write of up (r0,w1) in one cycle, which the sequencer avoids.
 march-trace:
 	$(PYTHON) tb/run_sequencer.py --pick model/params/ss.txt --trace benches/march_trace.txt
 
 march: all
 	mkdir -p build/march
-	{ cat $(CONFIG); printf '\n[[bench]]\nname = "march"\ndeck = "benches/march.sp"\npost = "python3 -m swdr.readback march.txt"\n'; } > build/march/march.toml
-	signoff sim build/march/march.toml march --corner ss --at trim_code=0,1 -j 2 --out build/march/ss
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "march"\ndeck = "benches/march.sp"\npost = "python3 -m swdr.readback march.txt"\n'; \
+	  printf '\n[[bench]]\nname = "march_same_cycle"\ndeck = "benches/march_same_cycle.sp"\npost = "python3 -m swdr.readback march_same_cycle.txt --same-word old"\n'; } > build/march/march.toml
+	signoff sim build/march/march.toml march march_same_cycle --corner ss --at trim_code=0,1 -j 4 --out build/march/ss
 
 crossings: all
 	$(PYTHON) crossings/run.py -j 4

@@ -45,12 +45,21 @@ def march_program(path=MARCH_TRACE, cycles=MARCH_CYCLES):
     return program + [(None, None, None)]
 
 
+# The schedule that the design review's R8 rules out, on the same words: up w0, then up (r0,w1) with each word read
+# and written in one cycle, then the first four reads of up (r1,w0) and one idle cycle. Outside the specification;
+# make march runs it only to show what the macro does with it.
+MARCH_SAME_CYCLE = ([(None, None, None)] + [(word, 0x0000, None) for word in range(16)]
+                    + [(word, 0xFFFF, word) for word in range(16)] + [(None, None, word) for word in range(4)]
+                    + [(None, None, None)])
+
+
 # (program, period, pins held only inside the datasheet's setup and hold window)
 BENCHES = {
     "pattern": (PATTERN, 5e-9, True),
     "checkerboard": (CHECKER, 5e-9, False),
     "fast": (PATTERN, 10e-9 / 3, False),
     "march": (march_program(), 5e-9, False),
+    "march_same_cycle": (MARCH_SAME_CYCLE, 5e-9, False),
 }
 
 # PIN WINDOW

@@ -52,8 +52,13 @@ def _settle(waves, bit, expected, start, end, vdd):
     return True, times[-1] - start
 
 
-def check(waves, vdd):
-    """Registers the pins at each clk rise and holds rdata, at the next rise, to what the memory must return."""
+def check(waves, vdd, same_word="refuse"):
+    """Registers the pins at each clk rise and holds rdata, at the next rise, to what the memory must return.
+
+    A read and a write of one word in one cycle lie outside the specification and are refused, unless same_word is
+    "old" or "new": then such a read is held to the word before or after the write, to show what the macro does."""
+    if same_word not in ("refuse", "old", "new"):
+        raise ValueError(f"same_word is refuse, old or new, not {same_word!r}")
     rises = crossings(waves.time, waves["clk"], vdd / 2, "rise")
     if len(rises) < 2:
         raise WaveError("fewer than two clock rises at the pin")
@@ -64,13 +69,16 @@ def check(waves, vdd):
         write = _level(waves, "we", start, vdd)
         read_word = _bus(waves, "raddr", ADDRESS_BITS, start, vdd)
         write_word = _bus(waves, "waddr", ADDRESS_BITS, start, vdd)
-        if read and write and read_word == write_word:
+        if read and write and read_word == write_word and same_word == "refuse":
             raise WaveError(f"cycle {cycle} reads and writes word {read_word}, which lies outside the specification")
-        if read:
+        if read and same_word != "new":
             held = memory[read_word]
             result.reads += 1
         if write:
             memory[write_word] = _bus(waves, "wdata", BITS, start, vdd)
+        if read and same_word == "new":
+            held = memory[read_word]
+            result.reads += 1
         if held is None:
             continue
         for bit in range(BITS):
@@ -154,16 +162,23 @@ def main(argv=None):
     parser.add_argument("waves", help="wrdata file, relative to $SIGNOFF_DIR where that is set")
     parser.add_argument("--wz", nargs="*", default=[], help="WZ signals whose edges must stay out of the sensing window")
     parser.add_argument("--window", default="pch_b", help="the precharge control whose high phase is the sensing window")
+    parser.add_argument("--same-word", choices=("refuse", "old", "new"), default="refuse",
+                        help="a read and a write of one word in one cycle: refuse the stimulus (the default), or hold "
+                             "the read to the word before or after the write")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.waves)
     try:
         waves = load(path)
         vdd = float(value_at(waves.time, waves["vdd"], waves.time[-1]))
-        result = check(waves, vdd)
+        result = check(waves, vdd, args.same_word)
         print(f"errors = {result.errors}")
         print(f"bits_checked = {result.bits_checked}")
         print(f"reads = {result.reads}")
-        print(f"t_access_ns = {result.t_access * 1e9:.4f}")
+        if result.access or args.same_word == "refuse":
+            print(f"t_access_ns = {result.t_access * 1e9:.4f}")
+        else:
+            # Outside the specification only errors count; a run whose reads all come back wrong has no access.
+            print("note: no rdata bit toggled on a correct read, so no access time is given")
         (setup, setup_pin, setup_cycle), (hold, hold_pin, hold_cycle) = pin_timing(waves, vdd)
         print(f"pin_setup_ns = {setup * 1e9:.4f}")
         print(f"pin_hold_ns = {hold * 1e9:.4f}")

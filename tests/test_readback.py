@@ -104,6 +104,27 @@ def test_same_word_read_and_write_is_refused():
         readback.check(waves, VDD)
 
 
+def test_same_word_read_is_held_to_the_old_or_the_new_word_on_request():
+    # Word 2 holds 0x0003; a cycle then reads it and writes 0x0005 to it. rdata returns the old word, so bits 1 and
+    # 2 (the bits where old and new differ) are wrong against the new word, and nothing is wrong against the old.
+    cycles = [dict(we=1, waddr=2, wdata=0x0003), dict(we=1, waddr=2, wdata=0x0005, re=1, raddr=2), {}]
+    rises = [k * PERIOD + 1e-9 for k in range(4)]
+    outputs = {0: [(rises[1] + 1.5e-9, 1)], 1: [(rises[1] + 2.0e-9, 1)]}
+    waves, _ = macro(cycles, outputs)
+    old = readback.check(waves, VDD, "old")
+    assert (old.errors, old.reads) == (0, 1)
+    assert old.t_access == pytest.approx(2.0e-9, abs=5e-12)
+    new = readback.check(waves, VDD, "new")
+    assert new.errors == 4
+    assert sorted(bit for _, bit, _ in new.misses) == [1, 1, 2, 2]  # the read cycle and the held cycle after it
+
+
+def test_same_word_choice_must_be_known():
+    waves, _ = macro([dict(we=1, waddr=2, re=1, raddr=2), {}], {})
+    with pytest.raises(ValueError, match="refuse, old or new"):
+        readback.check(waves, VDD, "newest")
+
+
 def test_window_gap_sign_and_least():
     time = np.arange(0, 10e-9, STEP)
     pch = ramp(time, [(2e-9, 1), (4e-9, 0)])
@@ -194,3 +215,17 @@ def test_main_fails_on_a_truncated_file(tmp_path, capsys):
         "\n".join(row for row in rows if row.split()[0] == "time" or float(row.split()[0]) < 12e-9))
     assert readback.main([str(early)]) == 1
     assert "no access time" in capsys.readouterr().err
+
+
+def test_main_outside_the_specification_gives_errors_without_an_access_time(tmp_path, capsys):
+    # The same early file: with --same-word, a run with no correct toggling read prints its errors and a note.
+    rows = GOOD.read_text().splitlines()
+    early = tmp_path / "early.txt"
+    early.write_text("\n".join(row for row in rows if row.split()[0] == "time" or float(row.split()[0]) < 12e-9))
+    assert readback.main([str(early), "--same-word", "old"]) == 0
+    out = capsys.readouterr().out
+    assert "t_access_ns" not in out
+    assert "no access time is given" in out
+    assert figures(out)["errors"] == 0
+    assert readback.main([str(GOOD), "--same-word", "new"]) == 0
+    assert figures(capsys.readouterr().out)["t_access_ns"] == pytest.approx(2.3, abs=1e-3)
