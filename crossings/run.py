@@ -63,6 +63,14 @@ def table_rows(out):
     return rows
 
 
+def run_failed(returncode, rows):
+    """Whether a bench run gave no usable table. signoff sim also exits non-zero when a row is missed; such a run
+    is a finding, kept with its table, not a failed run."""
+    if rows is None:
+        return True
+    return returncode != 0 and not any(status.startswith("missed") for *_, status in rows)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Block benches at the crossings of process, supply, temperature and passives")
     parser.add_argument("-j", type=int, default=4, help="cores for signoff sim")
@@ -74,18 +82,19 @@ def main():
              "as corners. Benches that hold a column simulate the extracted column, and the rest of the macro as "
              "schematics.", "",
              "| Crossing | Bench | Row | Limit | Worst | Where | Status |", "|---|---|---|---|---|---|---|"]
-    failures = 0
+    failures = missed = 0
     for corner in CORNERS:
         for bench, samples in BENCHES:
             result, out = simulate(config, bench, corner, samples, arguments.j)
             rows = table_rows(out)
-            if result.returncode != 0 or rows is None:
+            if run_failed(result.returncode, rows):
                 failures += 1
                 reason = (result.stderr.strip().splitlines() or ["no table"])[-1]
                 lines.append(f"| {corner} | {bench} | (run failed) | | | | {reason} |")
                 continue
             for row, limit, worst, unit, where, _, _, status in rows:
                 lines.append(f"| {corner} | {bench} | {row} | {limit} {unit} | {worst} | {where} | {status} |")
+                missed += status.startswith("missed")
             print(f"{bench} {corner}: done", flush=True)
 
     # TRIM SWEEP
@@ -106,7 +115,7 @@ def main():
         print(f"sweep {corner}: done", flush=True)
 
     (ROOT / "doc" / "crossings.md").write_text("\n".join(["<!-- " + lines[0] + " -->", "", "# Crossings", ""] + lines[2:]) + "\n")
-    print(f"{failures} runs failed")
+    print(f"{failures} runs failed, {missed} rows missed")
     return 1 if failures else 0
 
 

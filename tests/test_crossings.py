@@ -34,3 +34,14 @@ def test_every_crossing_names_a_known_process_and_index():
         assert corner["process"] in ("ss", "ff", "sf", "fs")
         assert corner["index"] == ("tt", "ss", "ff", "sf", "fs").index(corner["process"]), name
         assert 1.62 <= corner["vdd"] <= 1.98 and corner["temp"] in (0, 85)
+
+
+def test_a_missed_row_is_a_finding_and_a_run_without_a_table_fails():
+    met = [["r", "at least 30", "41", "ps", "ff", "41", "45", "met on the schematic"]]
+    missed = [["r", "at least 30", "28.8", "ps", "ff", "28.8", "34", "missed on the schematic"]]
+    assert not run.run_failed(0, met)
+    assert not run.run_failed(1, met + missed)
+    assert not run.run_failed(1, missed + met)
+    assert run.run_failed(1, met)  # non-zero with every row met: something else went wrong
+    assert run.run_failed(0, None)
+    assert run.run_failed(1, None)
