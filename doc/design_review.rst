@@ -68,8 +68,10 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - The sequencer bench checks every cycle for a read and a write of one word and fails on any X. `make march`
        replays the sequencer's own pins (its bench on the ss fit: up w0, the whole up r0,w1 with each write beside
        the next read, and four reads of up r1,w0) on the whole macro at ss with the extracted column, outside CI.
-       On commit 5f9bbd7: 0 errors over 336 bits at code 0 and at code 1, access 3.13 and 3.20 ns. The same-cycle
-       schedule itself was not replayed on transistors.
+       On commit 5f9bbd7: 0 errors over 336 bits at code 0 and at code 1, access 3.13 and 3.20 ns. The schedule
+       that R8 rules out (each word of up r0,w1 read and written in one cycle) replayed beside it on commit bb2f758:
+       256 of 336 bits wrong against the old word at both codes, every such read returning the word being written,
+       so the March's r0 fails at every code as the review expects.
    * - R9
      - The model's rows could not fail and a trim-bit swap moved nothing.
      - Medium

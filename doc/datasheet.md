@@ -42,7 +42,8 @@ follows.
 
 A read and a write of the same word in one cycle are not allowed. The macro does not arbitrate between its ports, so
 the stored word and rdata are undefined after such a cycle (the model drives both to X). The test-mode sequencer never
-issues one.
+issues one. In one run at ss (`make march`, commit bb2f758, schematic macro with the extracted column) all sixteen
+such reads returned the word being written, but no part of the macro is designed to make that so.
 
 ## Operating range
 
