@@ -53,13 +53,14 @@ xwdata15 swdata 0 0 vstim vstim wdata15 sky130_fd_sc_hd__buf_2
 .save i(vdd) i(vddwz) vdd clk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
 
 .control
-tran 50p 16n
+tran 50p 20n
 rusage totiter traniter tranpoints time trantime
 
 * IDLE CURRENT
-* Both supplies of the macro, from 1.7 ns after the last clock fall.
-meas tran idle_vdd avg i(vdd) from=15n to=16n
-meas tran idle_vddwz avg i(vddwz) from=15n to=16n
+* Both supplies of the macro, from 5.7 ns after the last clock fall. At ss the last read returns its precharge
+* about 2 ns after the fall, so an earlier window would hold that restore.
+meas tran idle_vdd avg i(vdd) from=19n to=20n
+meas tran idle_vddwz avg i(vddwz) from=19n to=20n
 let idle = -1e6 * (idle_vdd + idle_vddwz)
 echo "idle_current_ua = $&idle"
 set wr_singlescale
