@@ -207,7 +207,8 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - Checked rather than mended. The swing comes after sae, so it cannot move sae in that read, and RBLR is
        precharged again long before the next. With the extracted column the least RBLR was -0.19 V at the trimmed
        code (ff with high RC at 85 C, 30 samples) and -0.28 V over all eight codes (same crossing, nominal sweep),
-       short of the forward bias of the junctions on RBLR (make crossings, rblr_min_mv in the slice runs' logs).
+       short of the forward bias of the junctions on RBLR (make crossings on commit 6b653d2, rblr_min_mv in the slice
+       runs' logs).
      - slice prints rblr_min_mv at every corner.
    * - U1
      - The pattern at ff with a 25 ps step reads 16 bits wrong; at CI's 50 ps step it reads 0 wrong. sae fires
@@ -215,8 +216,8 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
        after pch_far while the replica starts from pch_far. The slice loads rwl_off with two drivers only, so its
        rows and the trim pick do not hold for the macro (-1.3 mV at code 1, ff, with the full load).
      - High
-     - read_enable's NAND widened (8 um pull-downs and pull-ups) and its sae inverter doubled, so rwl_off falls in
-       time; wider pull-downs let RWL rise before the far end of pch_b. The slice loads rwl_off with the other
+     - read_enable's NAND widened (8 um pull-downs and pull-ups, two of them later set to 4 and 7.5 um, U3) and its
+       sae inverter doubled, so rwl_off falls in time; wider pull-downs let RWL rise before the far end of pch_b. The slice loads rwl_off with the other
        fourteen drivers' inhibit gates. Slice at ff with mismatch: 125 mV at code 1 and a pch_rwl_margin of 39 ps
        (doc/notes/pattern-ff-fine-step.md).
      - slice rows at five corners with the full load; pattern at ff with a 25 ps step, run outside CI.
@@ -227,3 +228,13 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - The slice now writes a 1 into word 9 in both cycles, so WZ falls during the read of the 1 and during the read
        of the 0. Nominal, the read of the 0 keeps 226 mV at ff and 331 mV at ss, above the read of the 1.
      - slice (bitline_diff, slice_read and the other slice rows, 30 samples, five corners).
+   * - U3
+     - The first crossing run after U1's fix missed pch_rwl_margin at ff with high RC at 85 C: 28.8 ps (sample 13)
+       against 30 ps. At high wire resistance pch_far's rise from mid-supply, where read_enable's NAND switches, to
+       90 % grows, while the path from the NAND to RWL does not.
+     - Medium
+     - read_enable's M3, the PMOS that pch_far drives, from 8 to 4 um, which sharpens pch_far's edge, and M5 from 8
+       to 7.5 um, which raises the switching point a little. Slice with 30 samples at ff, ff with high RC and ff at
+       1.62 V: margin at least 35.1 ps, differential at least 112.9 mV; pattern at ff 0 errors and wz_window
+       102.6 ps (doc/notes/pch-rwl-margin-high-rc.md, where the attempts that failed are listed).
+     - make crossings (every row at six crossings); pattern at ff with a 25 ps step, outside CI.

@@ -175,29 +175,30 @@ Rows of the project's own:
 The planted faults were caught in the same run: the WWL driver enabled from the row select (ws_lead), the swap of trim
 bits 0 and 1 at the replica load (model_fit) and the sequencer without its guard step (sequencer).
 
-The committed model fits (`make model-params` at commit 2921c4a, column slice with the drawn column and the full
-rwl_off load, nominal) give the bitline differential at sae for each code, in mV, and the model's read access at code
+The committed model fits (`make model-params` on the circuits of commit 6b653d2, committed as efeec9a; column slice with
+the drawn column and the full rwl_off load, nominal) give the bitline differential at sae for each code, in mV, and the model's read access at code
 1:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Access at 1 (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 68 | 203 | 341 | 482 | 626 | 774 | 925 | 1079 | 2.16 |
-| ss | 72 | 233 | 391 | 547 | 700 | 851 | 1000 | 1146 | 3.17 |
-| ff | 51 | 150 | 257 | 371 | 493 | 623 | 761 | 906 | 1.68 |
-| sf | 59 | 189 | 321 | 454 | 588 | 724 | 860 | 998 | 2.69 |
-| fs | 72 | 183 | 296 | 412 | 530 | 651 | 773 | 898 | 2.62 |
+| tt | 69 | 204 | 341 | 483 | 627 | 775 | 926 | 1080 | 2.15 |
+| ss | 74 | 235 | 393 | 549 | 702 | 853 | 1001 | 1147 | 3.16 |
+| ff | 55 | 156 | 263 | 378 | 501 | 630 | 767 | 912 | 1.67 |
+| sf | 60 | 191 | 323 | 456 | 590 | 725 | 862 | 999 | 2.68 |
+| fs | 71 | 182 | 296 | 412 | 530 | 650 | 773 | 898 | 2.61 |
 
 Code 0 passes the 45 mV pass rule at every corner, so the sequencer picks code 1 at every corner, which is the code
-in `trim/codes.spice`. The closest case is ff, where the fitted 51 mV lies 6 mV above the rule (the slice itself gave
-68 mV there, and the fit's worst residual is 0.135 step). A die whose code 0 fails at ff picks code 2 instead, which
-the model gives 257 mV and 1.72 ns.
+in `trim/codes.spice`. The closest case is ff, where the fitted 55 mV lies 10 mV above the rule (the fit's worst residual
+there is 0.129 step). A die whose code 0 fails at ff picks code 2 instead, which the model gives 263 mV and 1.71 ns.
 
 `make crossings` runs the block benches at six crossings of process, supply, temperature and passives (slow and
 cold, fast and hot at 1.62 V, the skewed processes at the other temperature, and high or low RC against fast or slow
-transistors). Every row held at every crossing, and code 0 stayed at least 48 mV above the pass rule. The table,
-failures included, is in doc/crossings.md. Those runs were made at commit f92967c, before the RWL inhibit driver was
-resized and the slice got its full rwl_off load, and have not been repeated since. With the full load, code 0 gives
-68 mV at ff to 89 mV at ss (nominal), 23 to 44 mV above the pass rule.
+transistors). The table, failures included, is in doc/crossings.md. The first run after the RWL inhibit driver was
+resized (commit f56a8fd) missed pch_rwl_margin at ff with high RC: 28.8 ps against 30 ps
+(doc/notes/pch-rwl-margin-high-rc.md). After the fix, `make crossings` on commit 6b653d2 (about 47 minutes of wall
+time on four cores) held every row at every crossing with no failed run: pch_rwl_margin at least 35.1 ps (ff with
+high RC), bitline differential at code 1 at least 112.9 mV (ff at 1.62 V and 85 C), and code 0 at least 13 mV above
+the pass rule (58 mV nominal, ff at 1.62 V and 85 C).
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 

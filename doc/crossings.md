@@ -6,74 +6,74 @@ Each bench was run by `signoff sim` at each crossing, on signoff/swdr16x16.toml 
 
 | Crossing | Bench | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|---|
-| ss_cold | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 232.79 | ss_cold sample 11 | met on the schematic |
-| ss_cold | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 683.73 | ss_cold sample 19 | met on the schematic (stretch) |
-| ss_cold | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 232.79 | ss_cold sample 11 | met on the schematic |
-| ss_cold | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 143.27 | ss_cold sample 13 | met on the schematic |
+| ss_cold | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 200.03 | ss_cold sample 19 | met on the schematic |
+| ss_cold | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 638.94 | ss_cold sample 19 | met on the schematic (stretch) |
+| ss_cold | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 200.03 | ss_cold sample 19 | met on the schematic |
+| ss_cold | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 149.31 | ss_cold sample 13 | met on the schematic |
 | ss_cold | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ss_cold sample 1 | met on the schematic |
-| ss_cold | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.93104 | ss_cold | met on the schematic |
-| ss_cold | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 178.05 | ss_cold | met on the schematic |
-| ss_cold | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 950.46 | ss_cold | met on the schematic |
+| ss_cold | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.93007 | ss_cold | met on the schematic |
+| ss_cold | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 177.32 | ss_cold | met on the schematic |
+| ss_cold | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 949.71 | ss_cold | met on the schematic |
 | ss_cold | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | ss_cold | met on the schematic |
 | ss_cold | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | ss_cold | met on the schematic |
-| ss_cold | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 1.1887 | ss_cold, 3sigma of 30 samples | met on the schematic |
+| ss_cold | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 1.1877 | ss_cold, 3sigma of 30 samples | met on the schematic |
 | ss_cold | write_mc | Final states after the 1 and the 0 write of word 9 under mismatch: errors | at most 0  | 0 | ss_cold sample 1 | met on the schematic |
 | ss_cold | snm | Read static noise margin, least of 40 mismatch samples | at least 100 mV | 259.37 | ss_cold sample 30 | met on the schematic |
-| ss_cold | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 8.9004 | ss_cold, sigma of 30 samples | met on the schematic |
+| ss_cold | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 8.8927 | ss_cold, sigma of 30 samples | met on the schematic |
 | ss_cold | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | ss_cold | met on the schematic |
-| ss_cold | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 182 | ss_cold | met on the schematic |
-| ff_hot_low | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 146.45 | ff_hot_low sample 11 | met on the schematic |
-| ff_hot_low | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 466.22 | ff_hot_low sample 19 | met on the schematic (stretch) |
-| ff_hot_low | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 146.45 | ff_hot_low sample 11 | met on the schematic |
-| ff_hot_low | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 81.521 | ff_hot_low sample 26 | met on the schematic |
+| ss_cold | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 181.5 | ss_cold | met on the schematic |
+| ff_hot_low | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 112.88 | ff_hot_low sample 11 | met on the schematic |
+| ff_hot_low | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 425.25 | ff_hot_low sample 19 | met on the schematic (stretch) |
+| ff_hot_low | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 112.88 | ff_hot_low sample 11 | met on the schematic |
+| ff_hot_low | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 89.633 | ff_hot_low sample 13 | met on the schematic |
 | ff_hot_low | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ff_hot_low sample 1 | met on the schematic |
-| ff_hot_low | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.31831 | ff_hot_low | met on the schematic |
-| ff_hot_low | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 116.54 | ff_hot_low | met on the schematic |
-| ff_hot_low | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 638.68 | ff_hot_low | met on the schematic |
+| ff_hot_low | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.31778 | ff_hot_low | met on the schematic |
+| ff_hot_low | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 116.25 | ff_hot_low | met on the schematic |
+| ff_hot_low | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 639.99 | ff_hot_low | met on the schematic |
 | ff_hot_low | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | ff_hot_low | met on the schematic |
 | ff_hot_low | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | ff_hot_low | met on the schematic |
-| ff_hot_low | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.35339 | ff_hot_low, 3sigma of 30 samples | met on the schematic |
+| ff_hot_low | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.35254 | ff_hot_low, 3sigma of 30 samples | met on the schematic |
 | ff_hot_low | write_mc | Final states after the 1 and the 0 write of word 9 under mismatch: errors | at most 0  | 0 | ff_hot_low sample 1 | met on the schematic |
 | ff_hot_low | snm | Read static noise margin, least of 40 mismatch samples | at least 100 mV | 239.45 | ff_hot_low sample 30 | met on the schematic |
-| ff_hot_low | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 9.1345 | ff_hot_low, sigma of 30 samples | met on the schematic |
+| ff_hot_low | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 9.172 | ff_hot_low, sigma of 30 samples | met on the schematic |
 | ff_hot_low | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | ff_hot_low | met on the schematic |
-| ff_hot_low | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 115.8 | ff_hot_low | met on the schematic |
-| sf_cold | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 230.53 | sf_cold sample 11 | met on the schematic |
-| sf_cold | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 798.38 | sf_cold sample 19 | met on the schematic (stretch) |
-| sf_cold | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 230.53 | sf_cold sample 11 | met on the schematic |
-| sf_cold | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 101.48 | sf_cold sample 13 | met on the schematic |
+| ff_hot_low | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 114.8 | ff_hot_low | met on the schematic |
+| sf_cold | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 189.79 | sf_cold sample 11 | met on the schematic |
+| sf_cold | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 749.74 | sf_cold sample 19 | met on the schematic (stretch) |
+| sf_cold | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 189.79 | sf_cold sample 11 | met on the schematic |
+| sf_cold | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 106.46 | sf_cold sample 13 | met on the schematic |
 | sf_cold | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | sf_cold sample 1 | met on the schematic |
-| sf_cold | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.44759 | sf_cold | met on the schematic |
-| sf_cold | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 161.76 | sf_cold | met on the schematic |
-| sf_cold | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 842.66 | sf_cold | met on the schematic |
+| sf_cold | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.44721 | sf_cold | met on the schematic |
+| sf_cold | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 160.75 | sf_cold | met on the schematic |
+| sf_cold | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 842.88 | sf_cold | met on the schematic |
 | sf_cold | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | sf_cold | met on the schematic |
 | sf_cold | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | sf_cold | met on the schematic |
-| sf_cold | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.5078 | sf_cold, 3sigma of 30 samples | met on the schematic |
+| sf_cold | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.50752 | sf_cold, 3sigma of 30 samples | met on the schematic |
 | sf_cold | write_mc | Final states after the 1 and the 0 write of word 9 under mismatch: errors | at most 0  | 0 | sf_cold sample 1 | met on the schematic |
 | sf_cold | snm | Read static noise margin, least of 40 mismatch samples | at least 100 mV | 225.13 | sf_cold sample 30 | met on the schematic |
-| sf_cold | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 8.6567 | sf_cold, sigma of 30 samples | met on the schematic |
+| sf_cold | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 8.5573 | sf_cold, sigma of 30 samples | met on the schematic |
 | sf_cold | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | sf_cold | met on the schematic |
-| sf_cold | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 165.7 | sf_cold | met on the schematic |
-| fs_hot | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 171.01 | fs_hot sample 11 | met on the schematic |
-| fs_hot | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 489.38 | fs_hot sample 5 | met on the schematic (stretch) |
-| fs_hot | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 171.01 | fs_hot sample 11 | met on the schematic |
-| fs_hot | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 117.2 | fs_hot sample 26 | met on the schematic |
+| sf_cold | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 164.5 | sf_cold | met on the schematic |
+| fs_hot | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 147.25 | fs_hot sample 19 | met on the schematic |
+| fs_hot | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 465.26 | fs_hot sample 5 | met on the schematic (stretch) |
+| fs_hot | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 147.25 | fs_hot sample 19 | met on the schematic |
+| fs_hot | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 127.25 | fs_hot sample 13 | met on the schematic |
 | fs_hot | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | fs_hot sample 1 | met on the schematic |
-| fs_hot | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.57466 | fs_hot | met on the schematic |
-| fs_hot | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 130.4 | fs_hot | met on the schematic |
-| fs_hot | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 745.19 | fs_hot | met on the schematic |
+| fs_hot | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.57363 | fs_hot | met on the schematic |
+| fs_hot | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 129.25 | fs_hot | met on the schematic |
+| fs_hot | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 745.03 | fs_hot | met on the schematic |
 | fs_hot | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | fs_hot | met on the schematic |
 | fs_hot | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | fs_hot | met on the schematic |
-| fs_hot | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.68685 | fs_hot, 3sigma of 30 samples | met on the schematic |
+| fs_hot | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.68564 | fs_hot, 3sigma of 30 samples | met on the schematic |
 | fs_hot | write_mc | Final states after the 1 and the 0 write of word 9 under mismatch: errors | at most 0  | 0 | fs_hot sample 1 | met on the schematic |
 | fs_hot | snm | Read static noise margin, least of 40 mismatch samples | at least 100 mV | 264.36 | fs_hot sample 30 | met on the schematic |
-| fs_hot | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 8.9267 | fs_hot, sigma of 30 samples | met on the schematic |
+| fs_hot | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 8.9351 | fs_hot, sigma of 30 samples | met on the schematic |
 | fs_hot | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | fs_hot | met on the schematic |
-| fs_hot | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 128.4 | fs_hot | met on the schematic |
-| ff_rc_high | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 179.98 | ff_rc_high sample 11 | met on the schematic |
-| ff_rc_high | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 550.01 | ff_rc_high sample 19 | met on the schematic (stretch) |
-| ff_rc_high | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 179.98 | ff_rc_high sample 11 | met on the schematic |
-| ff_rc_high | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 36.498 | ff_rc_high sample 14 | met on the schematic |
+| fs_hot | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 126.3 | fs_hot | met on the schematic |
+| ff_rc_high | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 136.48 | ff_rc_high sample 11 | met on the schematic |
+| ff_rc_high | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 497.92 | ff_rc_high sample 19 | met on the schematic (stretch) |
+| ff_rc_high | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 136.48 | ff_rc_high sample 11 | met on the schematic |
+| ff_rc_high | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 35.101 | ff_rc_high sample 14 | met on the schematic |
 | ff_rc_high | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ff_rc_high sample 1 | met on the schematic |
 | ff_rc_high | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.18182 | ff_rc_high | met on the schematic |
 | ff_rc_high | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 73.275 | ff_rc_high | met on the schematic |
@@ -86,10 +86,10 @@ Each bench was run by `signoff sim` at each crossing, on signoff/swdr16x16.toml 
 | ff_rc_high | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 9.5602 | ff_rc_high, sigma of 30 samples | met on the schematic |
 | ff_rc_high | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | ff_rc_high | met on the schematic |
 | ff_rc_high | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 72.4 | ff_rc_high | met on the schematic |
-| ss_rc_low | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 227.1 | ss_rc_low sample 11 | met on the schematic |
-| ss_rc_low | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 675.27 | ss_rc_low sample 19 | met on the schematic (stretch) |
-| ss_rc_low | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 227.1 | ss_rc_low sample 11 | met on the schematic |
-| ss_rc_low | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 146.1 | ss_rc_low sample 13 | met on the schematic |
+| ss_rc_low | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 193.66 | ss_rc_low sample 19 | met on the schematic |
+| ss_rc_low | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 634.31 | ss_rc_low sample 19 | met on the schematic (stretch) |
+| ss_rc_low | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 193.66 | ss_rc_low sample 19 | met on the schematic |
+| ss_rc_low | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 154.79 | ss_rc_low sample 13 | met on the schematic |
 | ss_rc_low | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ss_rc_low sample 1 | met on the schematic |
 | ss_rc_low | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.92942 | ss_rc_low | met on the schematic |
 | ss_rc_low | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 177.25 | ss_rc_low | met on the schematic |
@@ -107,9 +107,9 @@ Nominal slice differential at sense enable (mV) against the trim code, from `sig
 
 | Crossing | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | Nearest the pass rule |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 124 | 252 | 420 | 576 | 749 | 739 | 692 | 643 | code 0, +79 mV |
-| ff_hot_low | 93 | 163 | 264 | 368 | 491 | 601 | 716 | 824 | code 0, +48 mV |
-| sf_cold | 109 | 258 | 463 | 660 | 856 | 1032 | 1031 | 984 | code 0, +64 mV |
-| fs_hot | 108 | 184 | 288 | 396 | 519 | 628 | 739 | 846 | code 0, +63 mV |
-| ff_rc_high | 118 | 194 | 310 | 432 | 572 | 701 | 834 | 957 | code 0, +73 mV |
-| ss_rc_low | 121 | 245 | 412 | 566 | 738 | 734 | 685 | 637 | code 0, +76 mV |
+| ss_cold | 91 | 216 | 385 | 541 | 714 | 667 | 620 | 572 | code 0, +46 mV |
+| ff_hot_low | 58 | 123 | 222 | 326 | 449 | 561 | 676 | 785 | code 0, +13 mV |
+| sf_cold | 70 | 208 | 411 | 610 | 807 | 961 | 953 | 905 | code 0, +25 mV |
+| fs_hot | 83 | 157 | 262 | 370 | 493 | 603 | 714 | 822 | code 0, +38 mV |
+| ff_rc_high | 77 | 148 | 261 | 381 | 522 | 652 | 784 | 909 | code 0, +32 mV |
+| ss_rc_low | 89 | 210 | 376 | 531 | 705 | 664 | 616 | 567 | code 0, +44 mV |

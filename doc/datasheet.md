@@ -165,6 +165,5 @@ run of the model bench at tt on commit 2921c4a (column slice and write fixture w
 - A whole-macro run peaks at 3.70 GB (the March replay at ss: the macro as schematics with the drawn column extracted) against our own
   budget of 2 GB. The kit's devices cost 0.76 MB each in ngspice, so the budget is out of reach for a macro of about
   4,100 devices; it stays unmet.
-- The crossing runs (`make crossings`) were made before the RWL inhibit driver was resized and have not been repeated.
 - The decoders, control and periphery outside the column are not drawn, so every "extracted" figure holds the drawn
   column only.
