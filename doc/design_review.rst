@@ -217,8 +217,9 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
        rows and the trim pick do not hold for the macro (-1.3 mV at code 1, ff, with the full load).
      - High
      - read_enable's NAND widened (8 um pull-downs and pull-ups, two of them later set to 4 and 7.5 um, U3) and its
-       sae inverter doubled, so rwl_off falls in time; wider pull-downs let RWL rise before the far end of pch_b. The slice loads rwl_off with the other
-       fourteen drivers' inhibit gates. Slice at ff with mismatch: 125 mV at code 1 and a pch_rwl_margin of 39 ps
+       sae inverter doubled, so rwl_off falls in time; wider pull-downs let RWL rise before the far end of pch_b. The
+       slice loads rwl_off with the other fourteen drivers' inhibit gates. Slice at ff with mismatch: 125 mV at code
+       1 and a pch_rwl_margin of 39 ps in CI of 2921c4a, 130 mV and 43 ps after U3 in CI of fc5f527
        (doc/notes/pattern-ff-fine-step.md).
      - slice rows at five corners with the full load; pattern at ff with a 25 ps step, run outside CI.
    * - U2

@@ -122,8 +122,8 @@ waveforms with `same_word="new"`), so a March on that schedule fails at every co
 
 ## Results
 
-Unless a line says otherwise, every figure below is from the CI run of `.ci/run` on a clean clone of commit 2921c4a
-(2026-12-24), with the trim at the code in `trim/codes.spice` (code 1 at every corner). Benches that hold a column
+Unless a line says otherwise, every figure below is from the CI run of `.ci/run` on a clean clone of commit fc5f527
+(2026-12-25), with the trim at the code in `trim/codes.spice` (code 1 at every corner). Benches that hold a column
 (slice, write, write_mc, wz_energy, pattern, checkerboard, fast, model) simulate the extracted drawn column, with the
 rest of the macro as schematics with wire estimates. signoff's table labels these rows "schematic", because the
 periphery outside the column is not drawn. snm, sa_offset, pins and decoder hold no column and are schematic. Model
@@ -132,17 +132,17 @@ a row has them. The full table, with the spread over corners, is `build/signoff/
 
 | Row | Bench | Limit | Worst | At |
 |---|---|---|---|---|
-| read_access, clk to rdata | pattern | at most 3.5 ns | 3.21 ns | ss |
-| bitline_diff, after trim, 30 samples | slice | at least 100 mV | 125.5 mV | ff sample 11 |
-| bitline_diff_midcode, code 4 (reported) | slice | at least 100 mV | 482.5 mV | ff sample 19 |
+| read_access, clk to rdata | pattern | at most 3.5 ns | 3.20 ns | ss |
+| bitline_diff, after trim, 30 samples | slice | at least 100 mV | 130.1 mV | ff sample 11 |
+| bitline_diff_midcode, code 4 (reported) | slice | at least 100 mV | 488.6 mV | ff sample 19 |
 | read_snm, 40 samples | snm | at least 100 mV | 217.3 mV | sf sample 30 |
 | write_1to0 | write | at most 1.5 ns | 0.93 ns | ss |
 | wz_energy_ratio | wz_energy | at most 0.25 | 0.0803 | tt |
 | function_tt, function_tt_coverage | checkerboard | 0 errors, 256 bits | 0 errors, 272 bits | tt |
-| power | checkerboard | at most 3 mW | 2.52 mW | tt |
+| power | checkerboard | at most 3 mW | 2.51 mW | tt |
 | function, function_coverage | pattern | 0 errors, 128 bits | 0 errors, 176 bits | every corner |
 | fmax_300 (stretch) | fast | 0 errors | 0 errors | tt |
-| model_access | model | at most 10 % | 3.14 % | ff |
+| model_access | model | at most 10 % | 3.02 % | ff |
 | model_trim_code | model | 0 | 0 | every corner |
 | acwp (stretch) | model | | 22.62 fJ | tt |
 | sequencer, sequencer_reset | sequencer | 0, 0 | 0, 0 | Icarus |
@@ -163,13 +163,13 @@ Rows of the project's own:
 | write_1to0_mismatch, mean plus 3 sigma of 30 | write_mc | at most 1.5 ns | 1.19 ns | ss, 3sigma of 30 samples |
 | write_mc_final, 30 samples | write_mc | 0 errors | 0 | fs and ss |
 | sa_offset, sigma of 30 | sa_offset | at most 15 mV | 9.56 mV | ff, sigma of 30 samples |
-| trim_guard, differential at code 1, 30 samples | slice | at least 100 mV | 125.5 mV | ff sample 11 |
-| pch_rwl_margin, 30 samples | slice | at least 30 ps | 39.17 ps | ff sample 14 |
+| trim_guard, differential at code 1, 30 samples | slice | at least 100 mV | 130.1 mV | ff sample 11 |
+| pch_rwl_margin, 30 samples | slice | at least 30 ps | 43.08 ps | ff sample 13 |
 | slice_read, captured rdata, 30 samples | slice | 0 errors | 0 | every corner |
-| wz_window, pattern at 45 % duty, pins at their limits | pattern | at least 100 ps | 106.1 ps | ff |
+| wz_window, pattern at 45 % duty, pins at their limits | pattern | at least 100 ps | 102.6 ps | ff |
 | pin_setup, pin_hold | pins | at most 0.5 ns | -0.115 ns, 0.26 ns | ss |
 | pattern_pin_setup, pattern_pin_hold | pattern | at most 0.52 ns | 0.495 ns, 0.503 ns | |
-| model_fit, worst residual | model | at most 0.25 step | 0.135 | ff |
+| model_fit, worst residual | model | at most 0.25 step | 0.129 | ff |
 | model_dv_rises, model_read | model | 1, 0 errors | 1, 0 | every corner |
 
 The planted faults were caught in the same run: the WWL driver enabled from the row select (ws_lead), the swap of trim
@@ -225,14 +225,13 @@ uses and calls `make test`. The sequencer's benches need Icarus Verilog 13 and t
 `$FLOW_HOME`, both as they come with the machine. `doc/plots.py` draws the datasheet's plots (it needs matplotlib)
 from the committed fits and from a `signoff sim` run of the model bench at tt.
 
-The CI run of commit 2921c4a on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing else running) took 6,926 s
-of user CPU time (1.92 hours) and 37.5 minutes of wall time, and ended SIGNOFF PASS for swdr_column. For swdr16x16 it ended SIGNOFF FAIL for one reason only: wz_window,
-on the open list since the pins were driven at their limits, was met again (106.1 ps at ff), and signoff fails a
-pending row under which nothing fails. The row was then removed; the commit after the run changes only that row and
-documents. Two earlier clean-clone runs of this stage, which shared the machine with
-other simulations, took 7,437 s (934694c) and 8,090 s (742a4ff) of user CPU, so the figure moves with the load on the
-machine. signoff runs on four cores because each whole-macro run holds about 3.7 GB (3.70 GB in the March replay at ss),
-over our own budget of 2 GB, which stays on the open list as out of reach with the kit's models in ngspice
+The CI run of commit fc5f527 on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing else running) took 7,301 s
+of user CPU time (2.03 hours) and 277 s of system time, in 38.8 minutes of wall time, and ended SIGNOFF PASS for
+both configurations, with the three planted faults of swdr16x16 and the layout fault of the column caught. The run of
+commit 2921c4a, also alone on the machine, took 6,926 s of user CPU and 37.5 minutes, and two earlier clean-clone
+runs of this stage, which shared the machine with other simulations, took 7,437 s (934694c) and 8,090 s (742a4ff).
+signoff runs on four cores because each whole-macro run holds about 3.7 GB (the largest process of the fc5f527 run
+peaked at 3.70 GB under `/usr/bin/time -v`), over our own budget of 2 GB, which stays on the open list as out of reach with the kit's models in ngspice
 (doc/notes/whole-macro-memory.md). Both configurations use ngspice's KLU solver. For CI time the slice skips its code-1 reads when the
 trimmed code is 1 (the runs would be the same), ends its code-4 run 0.8 ns after the second sae at ss, sa_offset ramps
 over 30 cycles each way (about 2.7 mV of differential a cycle, so a range of about 40 mV, against a largest offset of

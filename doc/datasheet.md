@@ -72,7 +72,7 @@ Setup and hold are given at the macro pins against the rising edge of clk, 50 % 
 |---|---|---|---|
 | input setup | 0.5 ns | -0.115 ns at ff | pins bench, schematic |
 | input hold | 0.5 ns | 0.26 ns at ss | pins bench, schematic |
-| read access, clk to rdata | 3.5 ns | 3.21 ns at ss | pattern bench, extracted column |
+| read access, clk to rdata | 3.5 ns | 3.20 ns at ss | pattern bench, extracted column |
 
 A negative setup means that new data may arrive shortly after the clock edge and still be captured. The pattern
 bench drives every input pin at exactly these limits (the cycle's value from 0.5 ns before to 0.5 ns after the edge,
@@ -83,8 +83,8 @@ its complement outside) and reads back with 0 errors at every corner.
 Read access is t_clk_wl + t_wl_sae(code) + t_sae_q. Only t_wl_sae depends on the trim code, through the load on the
 replica bitline. Each code must leave at least 45 mV of bitline differential at sense enable, and the code in use is
 the first code that passes plus one guard step. Code 0 already passes at every corner, so every corner uses code 1,
-which leaves 125.5 mV or more at ff sample 11 under mismatch (30 samples a corner). The untrimmed mid code
-(4) leaves 482.5 mV or more.
+which leaves 130.1 mV or more at ff sample 11 under mismatch (30 samples a corner). The untrimmed mid code
+(4) leaves 488.6 mV or more.
 
 ![differential and access against code](trim.png)
 
@@ -97,27 +97,27 @@ read 0 errors over 336 bits at code 0 and at code 1, with access 3.13 and 3.20 n
 
 ## Results
 
-Every figure is from the CI run of `.ci/run` on a clean clone of commit 2921c4a (2026-12-24). "Extracted" means
+Every figure is from the CI run of `.ci/run` on a clean clone of commit fc5f527 (2026-12-25). "Extracted" means
 that the run simulates the drawn column's extracted netlist, with the rest of the macro as schematics and wire
 estimates. "Schematic" means that the bench holds no column. Model figures come from the real-number model fitted in
 the same run. Worst is over the five corners, and over the samples where a row has them.
 
 | Figure | Limit | Worst | At | View |
 |---|---|---|---|---|
-| read access, after trim | at most 3.5 ns | 3.21 ns | ss | extracted |
-| bitline differential at sae, after trim, 30 samples | at least 100 mV | 125.5 mV | ff sample 11 | extracted |
-| bitline differential at code 4, 30 samples (reported) | | 482.5 mV | ff sample 19 | extracted |
+| read access, after trim | at most 3.5 ns | 3.20 ns | ss | extracted |
+| bitline differential at sae, after trim, 30 samples | at least 100 mV | 130.1 mV | ff sample 11 | extracted |
+| bitline differential at code 4, 30 samples (reported) | | 488.6 mV | ff sample 19 | extracted |
 | read SNM, 40 samples | at least 100 mV | 217.3 mV | sf sample 30 | schematic |
 | 1-to-0 write settle | at most 1.5 ns | 0.93 ns | ss | extracted |
 | 1-to-0 write settle, mean plus 3 sigma of 30 | at most 1.5 ns | 1.19 ns | ss, 3sigma of 30 samples | extracted |
 | WZ energy, 1-to-0 over 0-to-1 | at most 0.25 | 0.0803 | tt | extracted |
-| power at 200 MHz | at most 3 mW | 2.52 mW | tt | extracted |
+| power at 200 MHz | at most 3 mW | 2.51 mW | tt | extracted |
 | function, pattern at every corner | 0 errors | 0 | every corner | extracted |
 | 300 MHz at tt (stretch) | 0 errors | 0 | tt | extracted |
 | sense amplifier offset, sigma of 30 | at most 15 mV | 9.56 mV | ff, sigma of 30 samples | schematic |
-| model access against the transistors | at most 10 % | 3.14 % | ff | model |
+| model access against the transistors | at most 10 % | 3.02 % | ff | model |
 | sequencer's code less the committed code | 0 | 0 | every corner | model |
-| model fit residual | at most 0.25 step | 0.135 | ff | model |
+| model fit residual | at most 0.25 step | 0.129 | ff | model |
 | sequencer bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | RTL |
 | sequencer flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 0.394 ns, 0.105 ns | slow and fast | routed |
 
@@ -143,9 +143,15 @@ column that spends a 0-to-1 write's energy on every write, as a full-swing write
 ## Power and leakage
 
 Power at 200 MHz and tt, writing a checkerboard and its inverse alternately with a read and a write in every cycle,
-is 2.52 mW (checkerboard bench, vdd and vddwz over whole cycles, extracted column). The idle current with the
-clock stopped, taken from the transient of the model bench 1.7 ns after the last clock fall, is 6.82 uA at tt
-and 31.5 uA at ff (85 C, 1.98 V).
+is 2.51 mW (checkerboard bench, vdd and vddwz over whole cycles, extracted column). The idle current with the
+clock stopped, vdd and vddwz together, taken from the transient of the model bench 5.7 ns after the last clock fall
+(whole macro, extracted column):
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Idle current | 1.07 uA | 0.91 uA | 29.1 uA | 1.76 uA | 1.10 uA |
+
+ff (85 C, 1.98 V) is the leakiest; sf, also at 85 C, runs at 1.62 V.
 
 ## Layout
 
@@ -158,7 +164,7 @@ columns abut at a pitch of 5.52 um. The decoders and control are not drawn yet.
 ![read at code 1](read.png)
 
 The plots are drawn by `doc/plots.py`: the trim curves from the committed fits, the waveforms from a `signoff sim`
-run of the model bench at tt on commit 2921c4a (column slice and write fixture with the drawn column).
+run of the model bench at tt in the CI run of commit fc5f527 (column slice and write fixture with the drawn column).
 
 ## Not met and not run
 

@@ -21,7 +21,8 @@ for each whole-macro run is not met and stays on the open list.
    cards of its own.
 3. Solver. KLU, which signoff's header selects, against the default SPARSE solver on the whole macro: the same
    peak (the machine's tool notes record 3.6 GB for both). In the March replay at ss (`make march`) each whole-macro
-   run peaked at 3.70 GB (VmHWM of the running ngspice, read while both codes ran).
+   run peaked at 3.70 GB (VmHWM of the running ngspice, read while both codes ran), and the largest process of the
+   CI run of commit fc5f527 peaked at 3.70 GB under `/usr/bin/time -v`.
 
 At 0.76 MB a device, 2 GB holds about 2,600 devices. The array's 256 cells of 8 devices alone take 1.56 GB, and the
 periphery (16 sense amplifiers, precharges and write drivers, the 32 word-line drivers, decoders, control and

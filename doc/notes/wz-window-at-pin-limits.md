@@ -15,3 +15,6 @@ Attempts:
 
 After read_enable was resized (doc/notes/pattern-ff-fine-step.md), which loads pch_far more, the least gap is
 106.1 ps at ff (CI run of 2921c4a), and the row is met.
+
+read_enable's later change (doc/notes/pch-rwl-margin-high-rc.md) lightened the far end of pch_b, which opens the
+window a little earlier: 102.6 ps at ff in the CI run of fc5f527, still met.
