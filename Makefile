@@ -90,7 +90,6 @@ trim-search: all
 sequencer:
 	$(PYTHON) tb/run_sequencer.py
 
-# Outside CI: about four hours of CPU.
 # MARCH REPLAY
 # The sequencer's pins on the slow corner's model, then those pins on the whole macro at ss, outside CI: at code 0,
 # the first that the sequencer tries there, and at code 1, the committed code. Beside them, the same words with each
@@ -104,6 +103,7 @@ march: all
 	  printf '\n[[bench]]\nname = "march_same_cycle"\ndeck = "benches/march_same_cycle.sp"\npost = "python3 -m swdr.readback march_same_cycle.txt --same-word old"\n'; } > build/march/march.toml
 	signoff sim build/march/march.toml march march_same_cycle --corner ss --at trim_code=0,1 -j 4 --out build/march/ss
 
+# Outside CI: about four hours of CPU.
 crossings: all
 	$(PYTHON) crossings/run.py -j 4
 
