@@ -71,14 +71,13 @@ def check(waves, vdd, same_word="refuse"):
         write_word = _bus(waves, "waddr", ADDRESS_BITS, start, vdd)
         if read and write and read_word == write_word and same_word == "refuse":
             raise WaveError(f"cycle {cycle} reads and writes word {read_word}, which lies outside the specification")
-        if read and same_word != "new":
+        if read:
             held = memory[read_word]
             result.reads += 1
         if write:
             memory[write_word] = _bus(waves, "wdata", BITS, start, vdd)
-        if read and same_word == "new":
-            held = memory[read_word]
-            result.reads += 1
+            if read and read_word == write_word and same_word == "new":
+                held = memory[write_word]
         if held is None:
             continue
         for bit in range(BITS):

@@ -21,7 +21,7 @@ def test_the_cycle_range_picks_lines_after_the_first():
     assert stimulus.march_program(TRACE, range(1, 3)) == [(3, 0xABCD, None), (15, 0x0000, 0), (None, None, None)]
 
 
-def test_a_short_trace_fails(tmp_path):
+def test_a_short_trace_fails():
     with pytest.raises(ValueError, match="5 cycles traced, the replay needs 6"):
         stimulus.march_program(TRACE, range(1, 6))
 
