@@ -3,6 +3,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/swdr16x16.toml
 COLUMN_CONFIG := signoff/swdr_column.toml
+CORE_CONFIG := signoff/swdr_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COLUMN_CELLS := swdr_cell rbl_precharge wz_driver sense_amp
 
@@ -18,7 +19,7 @@ all: netlists layout generated
 # One xschem at a time: runs that start together can cut a netlist short. xschem runs in cells/ so that
 # it finds the project's own symbols there.
 .NOTPARALLEL: netlists
-netlists: $(NETLISTS) build/netlists/column.spice
+netlists: $(NETLISTS) build/netlists/column.spice build/netlists/array.spice build/netlists/column3.spice
 
 build/netlists/%.spice: cells/%.sch | build/netlists
 	@mkdir -p $(HOME)/.xschem
@@ -33,20 +34,28 @@ build/netlists:
 build/netlists/column.spice: spice/column.spice $(COLUMN_CELLS:%=build/netlists/%.spice)
 	cat $^ > $@
 
-# LAYOUT
-layout: build/layout/column.gds
+# The drawn array and the slice's three-column piece, for LVS: each level with the column below it.
+build/netlists/array.spice build/netlists/column3.spice: build/netlists/%.spice: spice/%.spice build/netlists/column.spice
+	cat $^ > $@
 
-build/layout/column.gds: $(wildcard layout/*.tcl)
+# LAYOUT
+layout: build/layout/column.gds build/layout/array.gds
+
+build/layout/column.gds: $(filter-out layout/array.tcl,$(wildcard layout/*.tcl))
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
+build/layout/array.gds build/layout/column3.gds &: build/layout/column.gds layout/array.tcl layout/periphery.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl
+	@test -s build/layout/array.gds && test -s build/layout/column3.gds || { echo "array.tcl wrote no GDS"; exit 1; }
+
 # GENERATED SOURCES
 # Committed with their scripts; a rebuild must reproduce them exactly.
 generated: spice/array.spice $(STIMULUS)
-	git diff --exit-code -- spice/array.spice spice/column.spice $(STIMULUS)
+	git diff --exit-code -- spice/array.spice spice/column.spice spice/column3.spice $(STIMULUS)
 
-spice/array.spice spice/column.spice &: spice/regular.py
+spice/array.spice spice/column.spice spice/column3.spice &: spice/regular.py
 	$(PYTHON) $<
 
 $(STIMULUS) &: benches/stimulus.py benches/march_trace.txt
@@ -65,6 +74,7 @@ pytest: deps
 # Four runs at a time: a whole-macro run holds about 3.7 GB, so eight at once exhaust 24 GB.
 signoff: all
 	signoff run -j 4 $(COLUMN_CONFIG)
+	signoff run -j 4 $(CORE_CONFIG)
 	signoff run -j 4 $(CONFIG)
 
 test: pytest

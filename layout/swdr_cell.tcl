@@ -197,7 +197,18 @@ proc draw_swdr_cell {} {
         rect m1 0.59 0.255 1.34 0.395
         via1 1.21 0.325
         rect m2 0.56 0.195 1.34 0.455
-        rect m2 0.56 1.15 1.34 1.415
+        rect m2 0.56 1.39 1.145 1.53
+
+        # WZ BALANCE
+        # N4's WZ side lies under the rblb track, so a WZ edge alone would couple into rblb. An island
+        # of WZ beside the rbl track, fed under the vss track and the vdd strap, gives rbl the same
+        # coupling and keeps a WZ edge common mode at the sense amplifier.
+        via1 2.80 1.95
+        rect m1 1.88 1.88 2.93 2.02
+        rect m1 1.88 1.0 2.02 2.02
+        rect m1 0.92 1.0 2.02 1.14
+        via1 1.05 1.07
+        rect m2 0.92 0.93 1.18 1.25
 
         # TRACKS AND LINES
         foreach {net x} $tracks {

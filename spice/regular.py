@@ -18,16 +18,17 @@ def column():
     return "\n".join(lines + ["", ".ends column", ""])
 
 
-def array():
-    lines = header("spice/array.spice") + [".subckt array", *ROWS,
-                                           "+ " + " ".join(f"d{j}" for j in range(BITS)), "+ " + " ".join(f"q{j}" for j in range(BITS)),
-                                           "+ wz_en pch_b sae vdd vddwz vss", ""]
-    for bit in range(BITS):
+def columns(name, count):
+    lines = header(f"spice/{name}.spice") + [f".subckt {name}", *ROWS,
+                                             "+ " + " ".join(f"d{j}" for j in range(count)), "+ " + " ".join(f"q{j}" for j in range(count)),
+                                             "+ wz_en pch_b sae vdd vddwz vss", ""]
+    for bit in range(count):
         lines += [f"xcol{bit}", *ROWS, f"+ d{bit} wz_en pch_b sae q{bit} wz{bit} vdd vddwz vss column"]
-    return "\n".join(lines + ["", ".ends array", ""])
+    return "\n".join(lines + ["", f".ends {name}", ""])
 
 
 if __name__ == "__main__":
     here = Path(__file__).parent
     (here / "column.spice").write_text(column())
-    (here / "array.spice").write_text(array())
+    (here / "array.spice").write_text(columns("array", BITS))
+    (here / "column3.spice").write_text(columns("column3", 3))
