@@ -6,7 +6,7 @@ SWDR 16x16 model fit: column slice, read of a 1 at each of the eight codes
 * q starts low, so that the read of a 1 gives a rising rdata at every code.
 .ic v(q)=0
 
-.save v(vdd) v(clk) v(rwl1) v(sae) v(xcol.rbl) v(xcol.rblb) v(rdata)
+.save v(vdd) v(clk) v(rwl1) v(sae) v(xcol.xcol1.rbl) v(xcol.xcol1.rblb) v(rdata)
 
 * MEASUREMENTS
 * Times are between 50 % crossings: clk at the pin, RWL at the far end of the row, sae, rdata.
@@ -36,8 +36,8 @@ foreach c 0 1 2 3 4 5 6 7
   meas tran rwl_at when v(rwl1)=$&half rise=1
   meas tran sae_at when v(sae)=$&half rise=1
   meas tran q_at when v(rdata)=$&half rise=1
-  meas tran rbl_at find v(xcol.rbl) when v(sae)=$&half rise=1
-  meas tran rblb_at find v(xcol.rblb) when v(sae)=$&half rise=1
+  meas tran rbl_at find v(xcol.xcol1.rbl) when v(sae)=$&half rise=1
+  meas tran rblb_at find v(xcol.xcol1.rblb) when v(sae)=$&half rise=1
   let t_wl_sae = 1e9 * (sae_at - rwl_at)
   let t_sae_q = 1e9 * (q_at - sae_at)
   let dv = 1000 * (rbl_at - rblb_at)
@@ -45,7 +45,7 @@ foreach c 0 1 2 3 4 5 6 7
   echo "t_sae_q_rise_ns_$c = $&t_sae_q"
   echo "dv_mv_$c = $&dv"
   if $c eq 1
-    wrdata model_read_code1.txt v(vdd) v(clk) v(rwl1) v(sae) v(xcol.rbl) v(xcol.rblb) v(rdata)
+    wrdata model_read_code1.txt v(vdd) v(clk) v(rwl1) v(sae) v(xcol.xcol1.rbl) v(xcol.xcol1.rblb) v(rdata)
   end
 end
 .endc

@@ -1,6 +1,8 @@
-* Column slice: the column, the replica timer, two read rows and one written row, with the loads of a full array
+* Column slice: the drawn three-column piece, the replica timer, two read rows and one written row, with the loads of
+* a full array. The middle column is measured between its drawn neighbours.
 
 .include ../spice/column.spice
+.include ../spice/column3.spice
 .include ../spice/row_wires.spice
 .include ../spice/control_wires.spice
 .include ../trim/codes.spice
@@ -30,8 +32,7 @@ xclk clk ck vdd vss clk_buf
 
 * PINS
 * Word 9 is written with a 1 in both cycles, so WZ falls during each read. Cycle 1 reads word 1 (a 1), for which
-* rbl must stay high, and cycle 2 reads word 2 (a 0), for which rblb must stay high. WZ couples into rblb far more
-* than into rbl, because N4 lies under the rblb track.
+* rbl must stay high, and cycle 2 reads word 2 (a 0), for which rblb must stay high.
 vra0 sra0 0 pwl(0 {vdd} 3.7n {vdd} 3.8n 0)
 vra1 sra1 0 pwl(0 0 3.7n 0 3.8n {vdd})
 vwd swd 0 {vdd}
@@ -76,26 +77,29 @@ xws_line9 ws_near9 ws9 vss row_wire
 xwwl_line9 wwl_near9 wwl9 vss row_wire
 xany vss vss vss vss vss vss vss vss vss wwl9 vss vss vss vss vss vss wwl_any vdd vss wwl_or16
 
-* COLUMN UNDER TEST
+* COLUMNS
+* The neighbours write what the middle column writes, so all three WZ lines fall together.
 xcol vss rwl1 rwl2 vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss wwl9 vss vss vss vss vss vss
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd ws9 vdd vdd vdd vdd vdd vdd
-+ wd wz_en pch_b sae q wz vdd vddwz vss column
++ wd wd wd q_left q q_right wz_en pch_b sae vdd vddwz vss column3
 
 * OUTPUT
 xout q rdata vdd vss out_driver
 xcapture ck rdata vss vss vdd vdd rdata_q sky130_fd_sc_hd__dfxtp_1
 crdata rdata vss 20f
+xq_left q_left vss vss vdd vdd q_left_b sky130_fd_sc_hd__inv_2
+xq_right q_right vss vss vdd vdd q_right_b sky130_fd_sc_hd__inv_2
 
 * LOADS OF THE REST OF THE ARRAY
-* Gate loads of the fifteen other columns, of the fourteen other RWL drivers' inhibit inputs and of the registers
+* Gate loads of the thirteen other columns, of the fourteen other RWL drivers' inhibit inputs and of the registers
 * left out, as wide devices.
-xrwl1_low vss rwl1 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.5
-xrwl1_high vdd rwl1 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.5
-xrwl2_low vss rwl2 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.5
-xrwl2_high vdd rwl2 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.5
-xws9_load vss ws9 vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15
-xwwl9_load vdd wwl9 vdd vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15
+xrwl1_low vss rwl1 vss vss sky130_fd_pr__nfet_01v8 w=5.46 l=0.5
+xrwl1_high vdd rwl1 vdd vss sky130_fd_pr__nfet_01v8 w=5.46 l=0.5
+xrwl2_low vss rwl2 vss vss sky130_fd_pr__nfet_01v8 w=5.46 l=0.5
+xrwl2_high vdd rwl2 vdd vss sky130_fd_pr__nfet_01v8 w=5.46 l=0.5
+xws9_load vss ws9 vss vss sky130_fd_pr__nfet_01v8 w=8.32 l=0.15
+xwwl9_load vdd wwl9 vdd vss sky130_fd_pr__nfet_01v8 w=16.38 l=0.15
 xlow1_load_n vss low1 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15
 xlow1_load_p vdd low1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15
 xlow2_load_n vss low2 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15
@@ -104,42 +108,60 @@ xlow0_load_n vss low0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
 xlow0_load_p vdd low0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
 xlow3_load_n vss low3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
 xlow3_load_p vdd low3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-xsae_load_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.3
-xsae_load_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=55.2 l=0.15
-xpch_load vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=39.6 l=0.15
-xwzen_load_n vss wz_en vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15
-xwzen_load_p vdd wz_en vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15
+xsae_load_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.3
+xsae_load_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=47.84 l=0.15
+xpch_load vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=34.32 l=0.15
+xwzen_load_n vss wz_en vss vss sky130_fd_pr__nfet_01v8 w=10.92 l=0.15
+xwzen_load_p vdd wz_en vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15
 xoff_load_n vss rwl_off vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15
 xoff_load_p vdd rwl_off vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15
 xck_load_n vss ck vss vss sky130_fd_pr__nfet_01v8 w=9.66 l=0.15
 xck_load_p vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=19.32 l=0.15
 
 * LINES OF THE REST OF THE ARRAY
-* The drawn lines of the fifteen other columns, from the extracted column: 2.0 to 2.4 fF a column on each row
+* The drawn lines of the thirteen other columns, from the extracted column: 2.0 to 2.4 fF a column on each row
 * line, 1.7 fF on pch_b, 5.1 fF on sae and 2.1 fF on wz_en.
-crwl1_lines rwl1 vss 36f
-crwl2_lines rwl2 vss 36f
-cws9_lines ws9 vss 30f
-cwwl9_lines wwl9 vss 32f
-cpch_lines pch_b vss 25f
-csae_lines sae vss 77f
-cwzen_lines wz_en vss 32f
+crwl1_lines rwl1 vss 31f
+crwl2_lines rwl2 vss 31f
+cws9_lines ws9 vss 26f
+cwwl9_lines wwl9 vss 28f
+cpch_lines pch_b vss 22f
+csae_lines sae vss 66f
+cwzen_lines wz_en vss 27f
 
 * STORED DATA
-* Word 1 holds a 1, every other word a 0.
-.ic v(xcol.xcell0.a)=0 v(xcol.xcell0.b)={vdd}
-.ic v(xcol.xcell1.a)={vdd} v(xcol.xcell1.b)=0
-.ic v(xcol.xcell2.a)=0 v(xcol.xcell2.b)={vdd}
-.ic v(xcol.xcell3.a)=0 v(xcol.xcell3.b)={vdd}
-.ic v(xcol.xcell4.a)=0 v(xcol.xcell4.b)={vdd}
-.ic v(xcol.xcell5.a)=0 v(xcol.xcell5.b)={vdd}
-.ic v(xcol.xcell6.a)=0 v(xcol.xcell6.b)={vdd}
-.ic v(xcol.xcell7.a)=0 v(xcol.xcell7.b)={vdd}
-.ic v(xcol.xcell8.a)=0 v(xcol.xcell8.b)={vdd}
-.ic v(xcol.xcell9.a)=0 v(xcol.xcell9.b)={vdd}
-.ic v(xcol.xcell10.a)=0 v(xcol.xcell10.b)={vdd}
-.ic v(xcol.xcell11.a)=0 v(xcol.xcell11.b)={vdd}
-.ic v(xcol.xcell12.a)=0 v(xcol.xcell12.b)={vdd}
-.ic v(xcol.xcell13.a)=0 v(xcol.xcell13.b)={vdd}
-.ic v(xcol.xcell14.a)=0 v(xcol.xcell14.b)={vdd}
-.ic v(xcol.xcell15.a)=0 v(xcol.xcell15.b)={vdd}
+* Word 1 holds a 1, every other word a 0. With nb = 1 the neighbours hold the same data, so the line beside
+* the middle column's high bitline falls with it; with nb = 0 they hold the opposite data.
+.param nb = 1
+.ic v(xcol.xcol1.xcell0.a)=0 v(xcol.xcol1.xcell0.b)={vdd}
+.ic v(xcol.xcol1.xcell1.a)={vdd} v(xcol.xcol1.xcell1.b)=0
+.ic v(xcol.xcol1.xcell2.a)=0 v(xcol.xcol1.xcell2.b)={vdd}
+.ic v(xcol.xcol1.xcell3.a)=0 v(xcol.xcol1.xcell3.b)={vdd}
+.ic v(xcol.xcol1.xcell4.a)=0 v(xcol.xcol1.xcell4.b)={vdd}
+.ic v(xcol.xcol1.xcell5.a)=0 v(xcol.xcol1.xcell5.b)={vdd}
+.ic v(xcol.xcol1.xcell6.a)=0 v(xcol.xcol1.xcell6.b)={vdd}
+.ic v(xcol.xcol1.xcell7.a)=0 v(xcol.xcol1.xcell7.b)={vdd}
+.ic v(xcol.xcol1.xcell8.a)=0 v(xcol.xcol1.xcell8.b)={vdd}
+.ic v(xcol.xcol1.xcell9.a)=0 v(xcol.xcol1.xcell9.b)={vdd}
+.ic v(xcol.xcol1.xcell10.a)=0 v(xcol.xcol1.xcell10.b)={vdd}
+.ic v(xcol.xcol1.xcell11.a)=0 v(xcol.xcol1.xcell11.b)={vdd}
+.ic v(xcol.xcol1.xcell12.a)=0 v(xcol.xcol1.xcell12.b)={vdd}
+.ic v(xcol.xcol1.xcell13.a)=0 v(xcol.xcol1.xcell13.b)={vdd}
+.ic v(xcol.xcol1.xcell14.a)=0 v(xcol.xcol1.xcell14.b)={vdd}
+.ic v(xcol.xcol1.xcell15.a)=0 v(xcol.xcol1.xcell15.b)={vdd}
+.ic v(xcol.xcol0.xcell0.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell0.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell0.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell0.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell1.a)={vdd * abs(nb - 0)} v(xcol.xcol0.xcell1.b)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell1.a)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell1.b)={vdd * abs(nb - 1)}
+.ic v(xcol.xcol0.xcell2.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell2.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell2.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell2.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell3.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell3.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell3.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell3.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell4.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell4.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell4.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell4.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell5.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell5.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell5.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell5.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell6.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell6.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell6.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell6.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell7.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell7.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell7.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell7.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell8.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell8.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell8.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell8.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell9.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell9.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell9.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell9.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell10.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell10.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell10.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell10.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell11.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell11.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell11.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell11.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell12.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell12.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell12.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell12.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell13.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell13.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell13.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell13.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell14.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell14.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell14.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell14.b)={vdd * abs(nb - 0)}
+.ic v(xcol.xcol0.xcell15.a)={vdd * abs(nb - 1)} v(xcol.xcol0.xcell15.b)={vdd * abs(nb - 0)} v(xcol.xcol2.xcell15.a)={vdd * abs(nb - 1)} v(xcol.xcol2.xcell15.b)={vdd * abs(nb - 0)}
