@@ -165,8 +165,9 @@ module trim_sequencer (
                     pending_valid <= 1'b0;
                     check_issued  <= 1'b0;
 
-                    // The guard step moves one code past the first passing one, and where that passes the
-                    // top code the sequencer holds 7 and flags, as it does when no code passes.
+                    // The guard step moves one code past the first passing one. A die that ends on the top code
+                    // has no trim headroom left, so flag is raised whenever the latched code is 7, whether the
+                    // guard step landed there, 7 passed first or no code passed.
                     if (drained) begin
                         missed <= 1'b0;
                         if (march_passed) begin
@@ -176,6 +177,7 @@ module trim_sequencer (
                                 flag <= 1'b1;
                             end else begin
                                 trim <= trim + 3'd1;
+                                flag <= (trim == LAST_CODE - 3'd1);
                             end
                         end else if (trim == LAST_CODE) begin
                             state <= DONE;

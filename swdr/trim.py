@@ -57,11 +57,11 @@ def first_pass(dv):
 
 
 def pick(dv):
-    """Code that the sequencer latches: first passing code plus one guard step, else 7 and a flag."""
+    """Code that the sequencer latches, the first passing code plus one guard step, else 7; flagged at 7."""
     code = first_pass(dv)
     if code is None or code + 1 > CODES[-1]:
         return CODES[-1], True
-    return code + 1, False
+    return code + 1, code + 1 == CODES[-1]
 
 
 def guard_margin(dv):

@@ -25,6 +25,7 @@ CASE_TABLES = tuple(ROOT / "tests" / "cases" / (name + ".txt") for name in (
     "model_code2_peak",
     "model_code3_first",
     "model_code6_first",
+    "model_only6",
     "model_only7",
     "model_all_fail",
 ))
@@ -76,13 +77,14 @@ def read_params(path):
 
 
 def expected_pick(params):
-    """First code whose dv meets the rule, plus one guard step; 7 and the flag where that passes 7 or none passes."""
-    for code in CODES:
-        if dv(params, code) >= params["rule_mv"]:
-            if code + 1 > CODES[-1]:
-                return CODES[-1], True
-            return code + 1, False
-    return CODES[-1], True
+    """First code whose dv meets the rule, plus one guard step, held at 7 where that passes 7 or none passes;
+    flagged whenever the code is 7."""
+    code = CODES[-1]
+    for first in CODES:
+        if dv(params, first) >= params["rule_mv"]:
+            code = min(first + 1, CODES[-1])
+            break
+    return code, code == CODES[-1]
 
 
 # RESULTS

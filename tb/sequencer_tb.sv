@@ -98,13 +98,11 @@ module sequencer_tb;
         for (int code = 7; code >= 0; code--)
             if (model.dv(code) >= model.rule_mv)
                 first_pass = code;
-        if (first_pass < 0 || first_pass + 1 > 7) begin
+        if (first_pass < 0 || first_pass + 1 > 7)
             expected_code = 7;
-            expected_flag = 1'b1;
-        end else begin
+        else
             expected_code = first_pass + 1;
-            expected_flag = 1'b0;
-        end
+        expected_flag = (expected_code == 7);
         codes_run = (first_pass < 0) ? 8 : first_pass + 1;
         for (int code = 0; code < 8; code++)
             $display("code %0d: dv %0.2f mV, access %0.3f ns", code, model.dv(code), model.access(code));

@@ -80,7 +80,8 @@ def test_unknown_repeated_or_extra_fields_fail():
     ("model_code0_at_rule", 1, False),
     ("model_code2_peak", 3, False),
     ("model_code3_first", 4, False),
-    ("model_code6_first", 7, False),
+    ("model_code6_first", 7, True),
+    ("model_only6", 7, True),
     ("model_only7", 7, True),
     ("model_all_fail", 7, True),
 ])

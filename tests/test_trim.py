@@ -82,7 +82,9 @@ def test_pick_does_not_depend_on_where_a_larger_code_sits():
 
 def test_pick_saturates_and_flags():
     assert trim.pick([0, 0, 0, 0, 0, 0, 0, 50]) == (7, True)
-    assert trim.pick([0, 0, 0, 0, 0, 0, 50, 60]) == (7, False)
+    assert trim.pick([0, 0, 0, 0, 0, 0, 50, 60]) == (7, True)
+    assert trim.pick([0, 0, 0, 0, 0, 0, 50, 40]) == (7, True)
+    assert trim.pick([0, 0, 0, 0, 0, 50, 60, 70]) == (6, False)
     assert trim.pick([-5] * 8) == (7, True)
     assert trim.guard_margin([-5] * 8) is None
 

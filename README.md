@@ -102,9 +102,10 @@ are written by `make model-params`, and `make trim` writes `trim/codes.spice` fr
 `rtl/trim_sequencer.sv` steps the code from 0 to 7 and runs a March C- (up w0; up r0,w1; up r1,w0; down r0,w1; down
 r1,w0; up r0) over the sixteen words at each code. It reads word i in one cycle and writes it in the next, beside the
 read of word i+1, registers rdata before comparing it, and latches the first passing code plus one. Where that would
-pass 7, or nothing passes, it holds 7 and raises `flag`. A code takes 102 cycles. `tb/run_sequencer.py` runs its
-self-checking bench (`tb/sequencer_tb.sv`) on the five committed fits and on seven tables of our own in
-`tests/cases/`, two of which saturate, and the reset test (`tb/sequencer_reset_tb.sv`). `flow/run.sh` takes the
+pass 7, or nothing passes, it holds 7. It raises `flag` whenever the latched code is 7, because a die there has no
+trim headroom left. A code takes 102 cycles. `tb/run_sequencer.py` runs its self-checking bench
+(`tb/sequencer_tb.sv`) on the five committed fits and on eight tables of our own in `tests/cases/`, four of which end
+on code 7, and the reset test (`tb/sequencer_reset_tb.sv`). `flow/run.sh` takes the
 sequencer through the stock OpenROAD-flow-scripts flow for sky130hd, repairing at the slow and fast Liberty corners
 with a 5 % derate on cells and nets, and times the routed design at each corner in a session of its own.
 
