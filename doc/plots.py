@@ -16,11 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.fit import access, dv  # noqa: E402
+from swdr.trim import RULE_MV  # noqa: E402
 from swdr.waves import load  # noqa: E402
 
 RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/swdr16x16.sim.model/spec/model/tt"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-RULE_MV = 45
 
 
 def params(corner):
@@ -40,7 +40,7 @@ def trim_plot():
         left.plot(code, dv(p, code), marker="o", markersize=3, label=corner)
         right.plot(code, access(p, code), marker="o", markersize=3, label=corner)
     left.axhline(RULE_MV, color="grey", linestyle="--", linewidth=0.8)
-    left.text(7, RULE_MV + 15, "pass rule 45 mV", ha="right", fontsize=7, color="grey")
+    left.text(7, RULE_MV + 15, f"pass rule {RULE_MV:.0f} mV", ha="right", fontsize=7, color="grey")
     right.axhline(3.5, color="grey", linestyle="--", linewidth=0.8)
     right.text(0, 3.55, "limit 3.5 ns", fontsize=7, color="grey")
     left.set(xlabel="trim code", ylabel="bitline differential at sae (mV)")

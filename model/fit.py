@@ -5,8 +5,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from swdr.trim import RULE_MV
+
 CODES = 8
-RULE_MV = 45.0  # a read passes at this differential or more
 MIX = {"e00_fj": 0.75, "e01_fj": 0.10, "e10_fj": 0.10, "e11_fj": 0.05}  # write-pattern rates of the ACWP
 PATTERNS = tuple(MIX)
 KEYS = ("vdd_v", "rule_mv", "t_clk_wl_ns", "t_wl_sae0_ns", "t_wl_sae1_ns", "t_wl_sae2_ns", "t_sae_q_ns",
@@ -137,9 +138,21 @@ def params_text(params, corner, header):
 
 
 def committed_code(text, corner_index):
-    """The code that trim/codes.spice gives a corner, read from its comment lines."""
-    codes = dict((int(index), int(code)) for index, code in
-                 re.findall(r"^\* corner_index (\d+) \(\w+\): code (\d)$", text, re.MULTILINE))
-    if corner_index not in codes:
+    """The code that the benches take at a corner, from the .param trim_code line of trim/codes.spice."""
+    lines = re.findall(r"^\.param\s+trim_code\s*=\s*(.*?)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(lines) != 1:
+        raise FitError(f"the trim table has {len(lines)} .param trim_code lines, not one")
+
+    # The generator writes a chain of tests on corner_index 0, 1, ... that ends in the last corner's code.
+    chain = re.fullmatch(r"\{((?:\s*corner_index\s*==\s*\d+\s*\?\s*\d+\s*:)*)\s*(\d+)\s*\}", lines[0])
+    if not chain:
+        raise FitError(f"the trim table's trim_code is not a chain of corner_index tests: {lines[0]}")
+    tests = [(int(index), int(code)) for index, code in re.findall(r"corner_index\s*==\s*(\d+)\s*\?\s*(\d+)", chain[1])]
+    if [index for index, _ in tests] != list(range(len(tests))):
+        raise FitError(f"the trim table's trim_code tests corner_index out of order: {lines[0]}")
+    codes = [code for _, code in tests] + [int(chain[2])]
+    if not 0 <= corner_index < len(codes):
         raise FitError(f"the trim table has no code for corner_index {corner_index}")
+    if not 0 <= codes[corner_index] < CODES:
+        raise FitError(f"the trim table gives corner_index {corner_index} code {codes[corner_index]}, out of range")
     return codes[corner_index]

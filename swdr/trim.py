@@ -1,7 +1,7 @@
 import math
 import re
 
-THRESHOLD_MV = 45.0
+RULE_MV = 45.0  # read pass rule, three sigma of the sense amplifier's 15 mV offset budget (sa_offset row)
 GUARD_MV = 100.0
 NEAR_MV = 20.0
 CODES = tuple(range(8))
@@ -51,7 +51,7 @@ def first_pass(dv):
     if len(dv) != len(CODES):
         raise ValueError("need one figure for each of the %d codes" % len(CODES))
     for code, value in enumerate(dv):
-        if value >= THRESHOLD_MV:
+        if value >= RULE_MV:
             return code
     return None
 
@@ -73,7 +73,7 @@ def guard_margin(dv):
 
 
 def code0_failing(least):
-    return [corner for corner in CORNERS if by_code(least, corner)[0] < THRESHOLD_MV]
+    return [corner for corner in CORNERS if by_code(least, corner)[0] < RULE_MV]
 
 
 def guard_short(least):
@@ -90,7 +90,7 @@ def rule_distance(dv):
     """Code nearest the pass rule and its signed distance (mV), negative below the rule; the lower code on a tie."""
     if len(dv) != len(CODES):
         raise ValueError("need one figure for each of the %d codes" % len(CODES))
-    distances = [value - THRESHOLD_MV for value in dv]
+    distances = [value - RULE_MV for value in dv]
     code = min(CODES, key=lambda code: abs(distances[code]))
     return code, distances[code]
 

@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model.fit import FitError, acwp, committed_code, figures, fit, params_text, residual_steps
 from swdr.readback import known_reads
+from swdr.trim import RULE_MV, codes_spice
 from swdr.waves import WaveError, Waves
 
 # A corner whose runs lie exactly on the model's equations.
@@ -102,12 +105,48 @@ def test_params_text_round_trip():
         params_text({k: v for k, v in model.params.items() if k != "dv2_mv"}, "tt", "x")
 
 
-def test_committed_code():
-    table = "* corner_index 0 (tt): code 1\n* corner_index 1 (ss): code 3\n"
-    assert committed_code(table, 1) == 3
-    assert committed_code(table, 0) == 1
-    with pytest.raises(FitError, match="corner_index 2"):
-        committed_code(table, 2)
+# COMMITTED CODE
+PICKS = {"tt": (2, False), "ss": (4, False), "ff": (1, False), "sf": (3, False), "fs": (7, True)}
+
+
+def test_committed_code_of_each_corner_from_the_generated_table():
+    table = codes_spice(PICKS, "test")
+    assert [committed_code(table, index) for index in range(5)] == [2, 4, 1, 3, 7]
+
+
+def test_committed_code_follows_the_param_not_the_comments():
+    table = codes_spice(PICKS, "test").replace("corner_index 1 (ss): code 4", "corner_index 1 (ss): code 6")
+    assert committed_code(table, 1) == 4
+    table = codes_spice(PICKS, "test").replace("corner_index == 1 ? 4", "corner_index == 1 ? 5")
+    assert committed_code(table, 1) == 5
+
+
+def test_committed_code_needs_one_param_line():
+    table = codes_spice(PICKS, "test")
+    comments = "\n".join(line for line in table.splitlines() if line.startswith("*"))
+    with pytest.raises(FitError, match="0 .param"):
+        committed_code(comments, 0)
+    with pytest.raises(FitError, match="2 .param"):
+        committed_code(table + table.splitlines()[-1] + "\n", 0)
+    with pytest.raises(FitError):
+        committed_code("", 0)
+
+
+@pytest.mark.parametrize("garbled", [
+    ".param trim_code = {corner_index == 0 ? 1 : corner_index == 1 ? x : 1}",
+    ".param trim_code = {corner_index == 0 ? 1 : corner_index == 1 ? 1}",
+    ".param trim_code = corner_index == 0 ? 1 : 2",
+    ".param trim_code = {corner_index == 1 ? 1 : corner_index == 0 ? 3 : 2}",
+    ".param trim_code = {corner_index == 0 ? 9 : 1}",
+])
+def test_a_garbled_param_fails(garbled):
+    with pytest.raises(FitError):
+        committed_code(garbled + "\n", 0)
+
+
+def test_committed_code_of_a_corner_past_the_table_fails():
+    with pytest.raises(FitError, match="corner_index 5"):
+        committed_code(codes_spice(PICKS, "test"), 5)
 
 
 # TWO KNOWN READS
@@ -156,3 +195,14 @@ def test_known_reads_needs_both_rises():
     waves = ramp_waves(lambda bit: (1, [(3.0e-9, 0)]), end=5.5e-9)
     with pytest.raises(WaveError, match="clock rises"):
         known_reads(waves, 1.8, (0x0000, 0xFFFF, 0x0000))
+
+
+def test_the_committed_table_gives_every_corner_a_code():
+    table = (Path(__file__).parents[1] / "trim" / "codes.spice").read_text()
+    assert all(0 <= committed_code(table, index) <= 7 for index in range(5))
+
+
+# PASS RULE
+def test_the_fit_carries_the_one_pass_rule():
+    assert RULE_MV == pytest.approx(3 * 15.0)
+    assert fit(codes_text(), ENERGY, 1.8).params["rule_mv"] == RULE_MV

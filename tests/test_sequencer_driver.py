@@ -160,7 +160,7 @@ def test_a_table_that_cannot_be_read_stops_the_run(tmp_path):
 
 def test_the_guard_fault_is_caught(tmp_path):
     copy = tmp_path / "copy"
-    for folder in ("rtl", "model", "tb", "tests"):
+    for folder in ("rtl", "model", "swdr", "tb", "tests"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     with open(ROOT / "tests" / "faults" / "sequencer_no_guard.patch") as patch:
         subprocess.run(["patch", "-p1"], stdin=patch, cwd=copy, check=True, capture_output=True)

@@ -56,7 +56,7 @@ def main():
     # SWEEP CHECKS
     rows.append("")
     rows.append("Code 0 below %.0f mV at: %s"
-                % (trim.THRESHOLD_MV, ", ".join(trim.code0_failing(least)) or "no corner"))
+                % (trim.RULE_MV, ", ".join(trim.code0_failing(least)) or "no corner"))
     rows.append("Guard code below %.0f mV or saturated at: %s"
                 % (trim.GUARD_MV, ", ".join(trim.guard_short(least)) or "no corner"))
     rows.append("Codes within %.0f mV of the pass rule at: %s"
