@@ -14,6 +14,15 @@ STIMULUS := benches/pattern_stimulus.spice benches/checkerboard_stimulus.spice b
 .PHONY: all netlists layout generated sim test pytest signoff model-params trim trim-search sequencer march-trace march crossings deps clean
 all: netlists layout generated
 
+# STEP LOGS
+# $(call step,NAME,WHAT,TIME,COMMAND) prints one line for the step and sends the command's output to
+# build/logs/NAME.log. Where the command fails, the end of its log is printed and make stops.
+LOGS := build/logs
+define step
+@mkdir -p $(dir $(LOGS)/$(1)); echo "$(1): $(2), $(3), log $(LOGS)/$(1).log"; \
+( $(4) ) >$(LOGS)/$(1).log 2>&1 || { tail -n 30 $(LOGS)/$(1).log; echo "$(1) failed, see $(LOGS)/$(1).log"; exit 1; }
+endef
+
 # NETLISTS
 # One xschem at a time: runs that start together can cut a netlist short. xschem runs in cells/ so that
 # it finds the project's own symbols there.
@@ -22,42 +31,44 @@ netlists: $(NETLISTS) build/netlists/column.spice
 
 build/netlists/%.spice: cells/%.sch | build/netlists
 	@mkdir -p $(HOME)/.xschem
-	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/netlists -N $*.spice $*.sch
+	$(call step,netlists/$*,xschem cells/$*.sch,under a second,cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/netlists -N $*.spice $*.sch)
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol was not found"; rm -f $@; exit 1; }
 
 build/netlists:
-	mkdir -p $@
+	@mkdir -p $@
 
 # The drawn column's schematic for LVS: the column level and its four leaf cells in one file.
 build/netlists/column.spice: spice/column.spice $(COLUMN_CELLS:%=build/netlists/%.spice)
-	cat $^ > $@
+	@echo "netlists/column: spice/column.spice and its four leaf netlists into $@"
+	@cat $^ > $@
 
 # LAYOUT
 layout: build/layout/column.gds
 
 build/layout/column.gds: $(wildcard layout/*.tcl)
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl
+	@mkdir -p build/layout
+	$(call step,layout,magic layout/column.tcl,a few seconds,magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl)
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 # GENERATED SOURCES
 # Committed with their scripts; a rebuild must reproduce them exactly.
 generated: spice/array.spice $(STIMULUS)
-	git diff --exit-code -- spice/array.spice spice/column.spice $(STIMULUS)
+	$(call step,generated,git diff of the generated sources against the commit,instant,git diff --exit-code -- spice/array.spice spice/column.spice $(STIMULUS))
 
 spice/array.spice spice/column.spice &: spice/regular.py
-	$(PYTHON) $<
+	$(call step,array,$(PYTHON) spice/regular.py,under a second,$(PYTHON) $<)
 
 $(STIMULUS) &: benches/stimulus.py benches/march_trace.txt
-	$(PYTHON) $<
+	$(call step,stimulus,$(PYTHON) benches/stimulus.py,under a second,$(PYTHON) $<)
 
 # RUNS
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 sim: all
-	signoff sim $(CONFIG) checkerboard --corner tt
+	$(call step,sim,signoff sim checkerboard at tt on the whole macro,about 4 minutes,signoff sim $(CONFIG) checkerboard --corner tt)
+	@grep -E '^(row |Not a sign-off)' $(LOGS)/sim.log
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
