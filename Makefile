@@ -32,8 +32,8 @@ netlists: $(NETLISTS) build/netlists/column.spice
 build/netlists/%.spice: cells/%.sch | build/netlists
 	@mkdir -p $(HOME)/.xschem
 	$(call step,netlists/$*,xschem cells/$*.sch,under a second,cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/netlists -N $*.spice $*.sch)
-	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
-	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol was not found"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { tail -n 30 $(LOGS)/netlists/$*.log; echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { tail -n 30 $(LOGS)/netlists/$*.log; echo "$@: a symbol was not found"; rm -f $@; exit 1; }
 
 build/netlists:
 	@mkdir -p $@
@@ -49,7 +49,7 @@ layout: build/layout/column.gds
 build/layout/column.gds: $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
 	$(call step,layout,magic layout/column.tcl,a few seconds,magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl)
-	@test -s $@ || { echo "$@ was not written"; exit 1; }
+	@test -s $@ || { tail -n 30 $(LOGS)/layout.log; echo "$@ was not written, see $(LOGS)/layout.log"; exit 1; }
 
 # GENERATED SOURCES
 # Committed with their scripts; a rebuild must reproduce them exactly.
