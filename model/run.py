@@ -5,6 +5,7 @@ the design is printed as a figure."""
 
 import os
 import re
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 READ_WORDS = (None, 0x0000, 0xFFFF)  # cycle 1 writes; words 3 and 12 of benches/model_read.sp
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+OFFSET_SEEDS = tuple(range(1, 9))  # the first eight of the sa_offset row's seeds, about 2.5 s of CPU each
 
 
 class RunError(RuntimeError):
@@ -74,16 +76,50 @@ def deck(name, header, netlist):
     return text + "\n"
 
 
-def simulate(name, workdir, header, netlist):
-    path = workdir / f"{name}.sp"
+def simulate(name, workdir, header, netlist, run=None):
+    run = run or name
+    path = workdir / f"{run}.sp"
     path.write_text(deck(name, header, netlist))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
+    (workdir / f"{run}.log").write_text(log)
     problems = [line for line in log.splitlines() if re.search(r"\berror\b|non-existent node|simulation interrupted", line, re.IGNORECASE)]
     if result.returncode or problems:
-        raise RunError(f"{name}: ngspice exit {result.returncode}; " + "; ".join(problems[:3]))
+        raise RunError(f"{run}: ngspice exit {result.returncode}; " + "; ".join(problems[:3]))
     return log
+
+
+# SENSE AMPLIFIER OFFSET
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch switch on and one seed, as signoff writes it for a sample."""
+    text, switched = re.subn(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.MULTILINE)
+    text, seeded = re.subn(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.MULTILINE)
+    if switched != 1 or seeded != 1:
+        raise RunError(f"the corner's header has {switched} mismatch switches and {seeded} seed options, not one of each")
+    return text
+
+
+def offset_sigma(logs):
+    """Sample sigma of the offset_mv that the sa_offset runs printed (mV)."""
+    offsets = []
+    for number, log in enumerate(logs, 1):
+        found = figures(log, f"sa_offset run {number}")
+        if "offset_mv" not in found:
+            raise FitError(f"sa_offset run {number}: no value for offset_mv")
+        offsets.append(found["offset_mv"])
+    if len(offsets) < 2:
+        raise FitError("sa_offset: a sigma needs two runs or more")
+    return statistics.stdev(offsets)
+
+
+def offset_runs(workdir, header, netlist):
+    text = Path(header).read_text()
+    logs = []
+    for seed in OFFSET_SEEDS:
+        sample_header = workdir / f"header_seed{seed}.spice"
+        sample_header.write_text(mismatch_header(text, seed))
+        logs.append(simulate("sa_offset", workdir, sample_header, netlist, f"sa_offset_seed{seed}"))
+    return logs
 
 
 def sequencer_pick(params_path, workdir):
@@ -117,6 +153,7 @@ def main():
         read = figures(simulate("model_read", workdir, header, netlist), "read run")
         if "idle_current_ua" not in read:
             raise FitError("read run: no idle current")
+        sigma = offset_sigma(offset_runs(workdir, header, netlist))
 
         # FIT
         model = fit(codes, energy, vdd)
@@ -143,13 +180,15 @@ def main():
         print(f"dv_model_mv_{code} = {model.dv(code):.2f}")
     print(f"code_picked = {picked['code']}")
     print(f"code_flag = {picked['flag']}")
+    print(f"sa_offset_sigma_mv = {sigma:.3f}")
+    print(f"sa_offset_samples = {len(OFFSET_SEEDS)}")
     print(f"code_committed = {committed}")
     print(f"code_delta = {picked['code'] - committed}")
     print(f"access_model_ns = {access:.4f}")
     print(f"access_transistor_ns = {transistor * 1e9:.4f}")
     print(f"access_error_pct = {abs(access - transistor * 1e9) / (transistor * 1e9) * 100:.2f}")
     print(f"read_errors = {wrong}")
-    print(f"energy_pattern_errors = {model.energy_errors:.0f}")
+    print(f"energy_pattern_errors = {int(model.energy_errors)}")
     print(f"idle_current_ua = {read['idle_current_ua']:.4f}")
     for pattern in ("e00_fj", "e01_fj", "e10_fj", "e11_fj"):
         print(f"{pattern} = {model.params[pattern]:.3f}")

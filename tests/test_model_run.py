@@ -1,6 +1,7 @@
 import pytest
 
-from model.run import RunError, inline, node_names, probe_names, subckts
+from model.fit import FitError
+from model.run import RunError, inline, mismatch_header, node_names, offset_sigma, probe_names, subckts
 
 NETLIST = """.subckt column a b vss
 X1 xcell3_a xcell3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -36,3 +37,55 @@ def test_inline_fails_on_a_missing_include(tmp_path):
     (tmp_path / "deck.sp").write_text("title\n.include nowhere.spice\n.end\n")
     with pytest.raises(RunError, match="nowhere.spice"):
         inline(tmp_path / "deck.sp", set())
+
+
+# SENSE AMPLIFIER OFFSET
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include models_fet.spice
+.option seed=1 klu
+.temp 27
+.param vdd=1.8
+"""
+
+
+def test_mismatch_header_switches_mismatch_on_and_sets_the_seed():
+    text = mismatch_header(HEADER, 7)
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    assert ".option seed=7 klu\n" in text
+    assert "MC_MM_SWITCH=0" not in text and "seed=1" not in text
+
+
+@pytest.mark.parametrize("header", [
+    HEADER.replace(".param MC_MM_SWITCH=0\n", ""),
+    HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"),
+    HEADER + ".param MC_MM_SWITCH=0\n",
+    HEADER.replace(".option seed=1 klu\n", ".option klu\n"),
+    HEADER + ".option seed=2\n",
+])
+def test_mismatch_header_needs_one_switch_and_one_seed(header):
+    with pytest.raises(RunError):
+        mismatch_header(header, 3)
+
+
+def offset_log(value):
+    return f"q_up = 3.3e-08\nrbl_up = 1.7588\noffset_mv = {value}\nhysteresis_mv = 1.05\n"
+
+
+def test_offset_sigma_is_the_sample_sigma():
+    # 1, 2, 3, 4 mV: sample sigma 1.291, population sigma 1.118
+    assert offset_sigma([offset_log(value) for value in (1, 2, 3, 4)]) == pytest.approx(1.2910, abs=1e-4)
+    assert offset_sigma([offset_log(value) for value in (-4, 4)]) == pytest.approx(5.6569, abs=1e-4)
+    assert offset_sigma([offset_log(value) for value in (10, -10, 0, 0)]) == pytest.approx(8.1650, abs=1e-4)
+
+
+def test_offset_sigma_fails_on_a_missing_or_garbled_run():
+    good = [offset_log(value) for value in (1, 2, 3)]
+    with pytest.raises(FitError, match="run 2"):
+        offset_sigma([good[0], "q_up = 3.3e-08\n", good[2]])
+    with pytest.raises(FitError, match="offset_mv"):
+        offset_sigma(good + [offset_log("nan")])
+    with pytest.raises(FitError):
+        offset_sigma(good[:1])
