@@ -76,8 +76,9 @@ mirrored about the column's centre line, and rbl and rblb carry 16.0 fF of wirin
 ![drawn column](doc/column.png)
 
 `doc/column.png` is made by `doc/column_plot.py` from `build/layout/column.gds`. The column passes the kit's KLayout
-DRC deck, Magic's full rules and LVS in `signoff/swdr_column.toml`, and a slip in the cell script (N4's via on the vss
-shield track, `tests/faults/n4_via_on_shield.patch`) fails its LVS. The extraction is capacitance only. What stays
+DRC deck (its antenna rules are not run), Magic's full rules and LVS in `signoff/swdr_column.toml`, and a slip in the
+cell script (N4's via on the vss shield track, `tests/faults/n4_via_on_shield.patch`) fails its LVS.
+The extraction is capacitance only. What stays
 estimated in `spice/` is the resistance of the row lines across the array (88 um of metal 3), the control lines from
 the control block to the first column and the return of pch_b, the predecode lines, and the replica timer's own
 wordline and bitline wires, which are not drawn.
@@ -150,9 +151,9 @@ a row has them. The full table, with the spread over corners, is `build/signoff/
 | flow_route, flow_setup, flow_hold, flow_derate | flow | 0, 0 ns, 0 ns, 5 % | 0, 0.394 ns, 0.105 ns, 5 % | slow and fast |
 
 The drawn column has its own configuration, `signoff/swdr_column.toml`, which ended SIGNOFF PASS in the same run:
-zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 162 devices, 199.8 fF of
-extracted wiring, and column_function (column bench, 1-to-0 and 0-to-1 writes read back with the other words holding
-the opposite value) with 0 errors at five corners. The planted layout fault was caught by LVS.
+zero DRC errors in the kit's KLayout deck (antenna rules not run) and in Magic's full rules, an LVS match of 162
+devices, 199.8 fF of extracted wiring, and column_function (column bench, 1-to-0 and 0-to-1 writes read back with the other
+words holding the opposite value) with 0 errors at five corners. The planted layout fault was caught by LVS.
 
 Rows of the project's own:
 
@@ -168,7 +169,7 @@ Rows of the project's own:
 | pch_rwl_margin, 30 samples | slice | at least 30 ps | 43.08 ps | ff sample 13 |
 | slice_read, captured rdata, 30 samples | slice | 0 errors | 0 | every corner |
 | wz_window, pattern at 45 % duty, pins at their limits | pattern | at least 100 ps | 102.6 ps | ff |
-| pin_setup, pin_hold | pins | at most 0.5 ns | -0.115 ns, 0.26 ns | ss |
+| pin_setup, pin_hold | pins | at most 0.5 ns | -0.115 ns, 0.26 ns | ff, ss |
 | pattern_pin_setup, pattern_pin_hold | pattern | at most 0.52 ns | 0.495 ns, 0.503 ns | |
 | model_fit, worst residual | model | at most 0.25 step | 0.129 | ff |
 | model_dv_rises, model_read | model | 1, 0 errors | 1, 0 | every corner |
@@ -239,7 +240,7 @@ over 30 cycles each way (about 2.7 mV of differential a cycle, so a range of abo
 24.7 mV over its 150 samples, which did not move) and the checkerboard runs 18 cycles (272 bits).
 The slice, write and write_mc step at 20 ps, the decoder at 25 ps and the whole-macro benches at 50 ps. A 50 ps step
 hid the read failure at ff described in doc/notes/pattern-ff-fine-step.md, so the pattern at ff was run again at
-25 ps after the fix, outside CI: 0 errors, read access 1.70 ns.
+25 ps after the fix, outside CI, on the circuits of commit 6b653d2: 0 errors, read access 1.70 ns.
 
 ## Repository
 

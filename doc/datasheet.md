@@ -88,7 +88,8 @@ which leaves 130.1 mV or more at ff sample 11 under mismatch (30 samples a corne
 
 ![differential and access against code](trim.png)
 
-The curves are the model's fits (model bench, column slice with the drawn column, nominal). At ss, codes 4 and above
+The curves are the model's fits (model bench, column slice with the drawn column, nominal). The ss fit
+(`make model-params` on commit 6b653d2) gives 3.49 ns at code 4 and 3.60 ns at code 5, so at ss codes 5 and above
 would exceed 3.5 ns.
 
 The sequencer's March, replayed from its own pins on the whole macro at ss (`make march` on commit 5f9bbd7, extracted
@@ -156,7 +157,8 @@ ff (85 C, 1.98 V) is the leakiest; sf, also at 85 C, runs at 1.62 V.
 ## Layout
 
 The drawn column is 5.52 um wide and 70.98 um tall (391.8 um2): sixteen 5.52 by 2.52 um cells, the read precharge,
-the sense amplifier and the WZ driver. It passes the kit's KLayout DRC deck, Magic's full rules and LVS. Sixteen
+the sense amplifier and the WZ driver. It passes the kit's KLayout DRC deck, whose antenna rules are not run, Magic's
+full rules and LVS. Sixteen
 columns abut at a pitch of 5.52 um. The decoders and control are not drawn yet.
 
 ![drawn column](column.png)
