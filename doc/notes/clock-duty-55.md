@@ -19,5 +19,5 @@ least wz_window gap at 45 %, beside it.
 At both corners the wz_window gap is set by the WZ fall of a written 1 just before the window opens, which does not
 move with the duty (102.6 ps at ff is also the CI figure at 45 %). At ss the window closes 4.03 ns after the clk rise
 at either duty, and at 55 % WZ of a written 1 crosses half supply 4.80 ns after the rise, 0.2 ns before the next one
-and 1.9 ns before the next window opens. That is later than the 4.5 ns by which the plan has every line restored, but
+and 1.9 ns before the next window opens. That is later than the 4.5 ns budgeted for the restore of every line, but
 no read or write in the run was disturbed. The 45 to 55 % range of the datasheet stands.
