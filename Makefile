@@ -15,6 +15,15 @@ STIMULUS := benches/pattern_stimulus.spice benches/checkerboard_stimulus.spice b
 .PHONY: all netlists layout generated sim test pytest signoff model-params trim trim-search sequencer march-trace march crossings deps clean
 all: netlists layout generated
 
+# STEP LOGS
+# $(call step,NAME,WHAT,TIME,COMMAND) prints one line for the step and sends the command's output to
+# build/logs/NAME.log. Where the command fails, the end of its log is printed and make stops.
+LOGS := build/logs
+define step
+@mkdir -p $(dir $(LOGS)/$(1)); echo "$(1): $(2), $(3), log $(LOGS)/$(1).log"; \
+( $(4) ) >$(LOGS)/$(1).log 2>&1 || { tail -n 30 $(LOGS)/$(1).log; echo "$(1) failed, see $(LOGS)/$(1).log"; exit 1; }
+endef
+
 # NETLISTS
 # One xschem at a time: runs that start together can cut a netlist short. xschem runs in cells/ so that
 # it finds the project's own symbols there.
@@ -23,50 +32,56 @@ netlists: $(NETLISTS) build/netlists/column.spice build/netlists/array.spice bui
 
 build/netlists/%.spice: cells/%.sch | build/netlists
 	@mkdir -p $(HOME)/.xschem
-	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/netlists -N $*.spice $*.sch
-	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
-	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol was not found"; rm -f $@; exit 1; }
+	$(call step,netlists/$*,xschem cells/$*.sch,under a second,cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/netlists -N $*.spice $*.sch)
+	@grep -q '^\.subckt $* ' $@ || { tail -n 30 $(LOGS)/netlists/$*.log; echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { tail -n 30 $(LOGS)/netlists/$*.log; echo "$@: a symbol was not found"; rm -f $@; exit 1; }
 
 build/netlists:
-	mkdir -p $@
+	@mkdir -p $@
 
 # The drawn column's schematic for LVS: the column level and its four leaf cells in one file.
 build/netlists/column.spice: spice/column.spice $(COLUMN_CELLS:%=build/netlists/%.spice)
-	cat $^ > $@
+	@echo "netlists/column: spice/column.spice and its four leaf netlists into $@"
+	@cat $^ > $@
 
 # The drawn array and the slice's three-column piece, for LVS: each level with the column below it.
 build/netlists/array.spice build/netlists/column3.spice: build/netlists/%.spice: spice/%.spice build/netlists/column.spice
-	cat $^ > $@
+	@echo "netlists/$*: spice/$*.spice and the column into $@"
+	@cat $^ > $@
 
 # LAYOUT
 layout: build/layout/column.gds build/layout/array.gds
 
 build/layout/column.gds: $(filter-out layout/array.tcl,$(wildcard layout/*.tcl))
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl
-	@test -s $@ || { echo "$@ was not written"; exit 1; }
+	@mkdir -p build/layout
+	$(call step,layout,magic layout/column.tcl,a few seconds,magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl)
+	@test -s $@ || { tail -n 30 $(LOGS)/layout.log; echo "$@ was not written, see $(LOGS)/layout.log"; exit 1; }
 
 build/layout/array.gds build/layout/column3.gds &: build/layout/column.gds layout/array.tcl layout/periphery.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl
-	@test -s build/layout/array.gds && test -s build/layout/column3.gds || { echo "array.tcl wrote no GDS"; exit 1; }
+	$(call step,array,magic layout/array.tcl,about ten seconds,magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl)
+	@test -s build/layout/array.gds && test -s build/layout/column3.gds || { tail -n 30 $(LOGS)/array.log; echo "array.tcl wrote no GDS, see $(LOGS)/array.log"; exit 1; }
 
 # GENERATED SOURCES
 # Committed with their scripts; a rebuild must reproduce them exactly.
-generated: spice/array.spice $(STIMULUS)
-	git diff --exit-code -- spice/array.spice spice/column.spice spice/column3.spice $(STIMULUS)
+generated: spice/array.spice benches/array_state.spice $(STIMULUS)
+	$(call step,generated,git diff of the generated sources against the commit,instant,git diff --exit-code -- spice/array.spice spice/column.spice spice/column3.spice benches/array_state.spice $(STIMULUS))
 
 spice/array.spice spice/column.spice spice/column3.spice &: spice/regular.py
-	$(PYTHON) $<
+	$(call step,regular,$(PYTHON) spice/regular.py,under a second,$(PYTHON) $<)
+
+benches/array_state.spice: benches/array_state.py
+	$(call step,array_state,$(PYTHON) benches/array_state.py,under a second,$(PYTHON) $<)
 
 $(STIMULUS) &: benches/stimulus.py benches/march_trace.txt
-	$(PYTHON) $<
+	$(call step,stimulus,$(PYTHON) benches/stimulus.py,under a second,$(PYTHON) $<)
 
 # RUNS
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 sim: all
-	signoff sim $(CONFIG) checkerboard --corner tt
+	$(call step,sim,signoff sim checkerboard at tt on the whole macro,about 4 minutes,signoff sim $(CONFIG) checkerboard --corner tt)
+	@grep -E '^(row |Not a sign-off)' $(LOGS)/sim.log
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -80,7 +80,8 @@ def test_unknown_repeated_or_extra_fields_fail():
     ("model_code0_at_rule", 1, False),
     ("model_code2_peak", 3, False),
     ("model_code3_first", 4, False),
-    ("model_code6_first", 7, False),
+    ("model_code6_first", 7, True),
+    ("model_only6", 7, True),
     ("model_only7", 7, True),
     ("model_all_fail", 7, True),
 ])
@@ -159,7 +160,7 @@ def test_a_table_that_cannot_be_read_stops_the_run(tmp_path):
 
 def test_the_guard_fault_is_caught(tmp_path):
     copy = tmp_path / "copy"
-    for folder in ("rtl", "model", "tb", "tests"):
+    for folder in ("rtl", "model", "swdr", "tb", "tests"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     with open(ROOT / "tests" / "faults" / "sequencer_no_guard.patch") as patch:
         subprocess.run(["patch", "-p1"], stdin=patch, cwd=copy, check=True, capture_output=True)
