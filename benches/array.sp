@@ -117,7 +117,7 @@ foreach run 1 2
     reset
     let flip = 0
   end
-  tran 10p 9.5n
+  tran 20p 9.5n
   let half = v(vdd)[0] / 2
   let bits = 0
   meas tran q_end find v(q0) at=9.4n

@@ -19,7 +19,7 @@ vspch spch 0 pwl(0 0 1.45n 0 1.55n {vdd} 3.35n {vdd} 3.45n 0 5.45n 0 5.55n {vdd}
 vsrwl1 srwl1 0 pwl(0 0 1.55n 0 1.65n {vdd} 2.55n {vdd} 2.65n 0 9.55n 0 9.65n {vdd} 10.55n {vdd} 10.65n 0 17.55n 0 17.65n {vdd} 18.55n {vdd} 18.65n 0 25.55n 0 25.65n {vdd} 26.55n {vdd} 26.65n 0 33.55n 0 33.65n {vdd} 34.55n {vdd} 34.65n 0)
 vsrwl2 srwl2 0 pwl(0 0 5.55n 0 5.65n {vdd} 6.55n {vdd} 6.65n 0 13.55n 0 13.65n {vdd} 14.55n {vdd} 14.65n 0 21.55n 0 21.65n {vdd} 22.55n {vdd} 22.65n 0 29.55n 0 29.65n {vdd} 30.55n {vdd} 30.65n 0 37.55n 0 37.65n {vdd} 38.55n {vdd} 38.65n 0)
 vssae ssae 0 pwl(0 0 1.90n 0 2.00n {vdd} 3.45n {vdd} 3.55n 0 5.90n 0 6.00n {vdd} 7.45n {vdd} 7.55n 0 9.90n 0 10.00n {vdd} 11.45n {vdd} 11.55n 0 13.90n 0 14.00n {vdd} 15.45n {vdd} 15.55n 0 17.90n 0 18.00n {vdd} 19.45n {vdd} 19.55n 0 21.90n 0 22.00n {vdd} 23.45n {vdd} 23.55n 0 25.90n 0 26.00n {vdd} 27.45n {vdd} 27.55n 0 29.90n 0 30.00n {vdd} 31.45n {vdd} 31.55n 0 33.90n 0 34.00n {vdd} 35.45n {vdd} 35.55n 0 37.90n 0 38.00n {vdd} 39.45n {vdd} 39.55n 0)
-vswzen swzen 0 pwl(0 0 1.55n 0 1.65n {vdd} 2.10n {vdd} 2.20n 0 5.55n 0 5.65n {vdd} 6.10n {vdd} 6.20n 0 9.55n 0 9.65n {vdd} 10.10n {vdd} 10.20n 0 13.55n 0 13.65n {vdd} 14.10n {vdd} 14.20n 0 17.55n 0 17.65n {vdd} 18.10n {vdd} 18.20n 0 21.55n 0 21.65n {vdd} 22.10n {vdd} 22.20n 0 25.55n 0 25.65n {vdd} 26.10n {vdd} 26.20n 0 29.55n 0 29.65n {vdd} 30.10n {vdd} 30.20n 0 33.55n 0 33.65n {vdd} 34.10n {vdd} 34.20n 0 37.55n 0 37.65n {vdd} 38.10n {vdd} 38.20n 0)
+vswzen swzen 0 pwl(0 0 1.40n 0 1.50n {vdd} 2.10n {vdd} 2.20n 0 5.40n 0 5.50n {vdd} 6.10n {vdd} 6.20n 0 9.40n 0 9.50n {vdd} 10.10n {vdd} 10.20n 0 13.40n 0 13.50n {vdd} 14.10n {vdd} 14.20n 0 17.40n 0 17.50n {vdd} 18.10n {vdd} 18.20n 0 21.40n 0 21.50n {vdd} 22.10n {vdd} 22.20n 0 25.40n 0 25.50n {vdd} 26.10n {vdd} 26.20n 0 29.40n 0 29.50n {vdd} 30.10n {vdd} 30.20n 0 33.40n 0 33.50n {vdd} 34.10n {vdd} 34.20n 0 37.40n 0 37.50n {vdd} 38.10n {vdd} 38.20n 0)
 vsd_left sd_left 0 pwl(0 0 17.15n 0 17.25n {vdd} 19.55n {vdd} 19.65n 0 21.15n 0 21.25n {vdd} 23.55n {vdd} 23.65n 0 33.15n 0 33.25n {vdd} 35.55n {vdd} 35.65n 0 37.15n 0 37.25n {vdd} 39.55n {vdd} 39.65n 0)
 vsd_own sd_own 0 pwl(0 0 9.15n 0 9.25n {vdd} 11.55n {vdd} 11.65n 0 13.15n 0 13.25n {vdd} 15.55n {vdd} 15.65n 0 33.15n 0 33.25n {vdd} 35.55n {vdd} 35.65n 0 37.15n 0 37.25n {vdd} 39.55n {vdd} 39.65n 0)
 vsd_right sd_right 0 pwl(0 0 25.15n 0 25.25n {vdd} 27.55n {vdd} 27.65n 0 29.15n 0 29.25n {vdd} 31.55n {vdd} 31.65n 0 33.15n 0 33.25n {vdd} 35.55n {vdd} 35.65n 0 37.15n 0 37.25n {vdd} 39.55n {vdd} 39.65n 0)

@@ -8,6 +8,9 @@ GDS = ROOT / "build" / "layout" / "column.gds"
 PNG = ROOT / "doc" / "column.png"
 PIXELS_PER_UM = 24
 MARGIN_UM = (1.0, 1.0, 9.0, 1.5)  # left, bottom, right, top
+ARRAY_GDS = ROOT / "build" / "layout" / "array.gds"
+ARRAY_PNG = ROOT / "doc" / "array.png"
+ARRAY_PIXELS_PER_UM = 8
 
 # LAYERS
 # Drawn layers only, bottom to top. Implants and cut layers stay hidden to keep the picture legible.
@@ -57,36 +60,46 @@ for text, x in (("rbl", 0.46), ("vss", 1.61), ("wz", 2.76), ("vss", 3.91), ("rbl
     note(text, x - 0.2, box.top + 0.4, 0.35)
 
 # VIEW
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.set_config("text-color", "#000000")
-view.set_config("text-font", "0")
-view.set_config("apply-text-trans", "true")
-index = view.create_layout(False)
-view.cellview(index).layout().assign(layout)
-view.select_cell(view.cellview(index).layout().cell("column").cell_index(), index)
-view.add_missing_layers()
-view.max_hier()
+def save(layout, name, png, pixels_per_um, margin):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.set_config("text-color", "#000000")
+    view.set_config("text-font", "0")
+    view.set_config("apply-text-trans", "true")
+    index = view.create_layout(False)
+    view.cellview(index).layout().assign(layout)
+    view.select_cell(view.cellview(index).layout().cell(name).cell_index(), index)
+    view.add_missing_layers()
+    view.max_hier()
 
-visible = {key: (color, pattern) for key, color, pattern in LAYERS}
-layers = view.begin_layers()
-while not layers.at_end():
-    props = layers.current()
-    key = (props.source_layer, props.source_datatype)
-    props.visible = key in visible or key == NOTE_LAYER
-    if key in visible:
-        color, pattern = visible[key]
-        props.fill_color = int(color[1:], 16)
-        props.frame_color = int(color[1:], 16)
-        props.dither_pattern = pattern
-    view.set_layer_properties(layers, props)
-    layers.next()
-left, bottom, right, top = MARGIN_UM
-frame = db.DBox(box.left - left, box.bottom - bottom, box.right + right, box.top + top)
-view.zoom_box(frame)
-width = round(frame.width() * PIXELS_PER_UM)
-height = round(frame.height() * PIXELS_PER_UM)
-view.save_image(str(PNG), width, height)
-print(f"{PNG.relative_to(ROOT)}: {width} x {height} px, {PNG.stat().st_size / 1000:.0f} kB")
+    visible = {key: (color, pattern) for key, color, pattern in LAYERS}
+    layers = view.begin_layers()
+    while not layers.at_end():
+        props = layers.current()
+        key = (props.source_layer, props.source_datatype)
+        props.visible = key in visible or key == NOTE_LAYER
+        if key in visible:
+            color, pattern = visible[key]
+            props.fill_color = int(color[1:], 16)
+            props.frame_color = int(color[1:], 16)
+            props.dither_pattern = pattern
+        view.set_layer_properties(layers, props)
+        layers.next()
+    box = layout.cell(name).dbbox()
+    left, bottom, right, top = margin
+    frame = db.DBox(box.left - left, box.bottom - bottom, box.right + right, box.top + top)
+    view.zoom_box(frame)
+    width = round(frame.width() * pixels_per_um)
+    height = round(frame.height() * pixels_per_um)
+    view.save_image(str(png), width, height)
+    print(f"{png.relative_to(ROOT)}: {width} x {height} px, {png.stat().st_size / 1000:.0f} kB")
+
+
+save(layout, "column", PNG, PIXELS_PER_UM, MARGIN_UM)
+
+array = db.Layout()
+array.read(str(ARRAY_GDS))
+print(f"array: {array.cell('array').dbbox().width():.2f} x {array.cell('array').dbbox().height():.2f} um")
+save(array, "array", ARRAY_PNG, ARRAY_PIXELS_PER_UM, (1.0, 1.0, 1.0, 1.0))
