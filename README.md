@@ -71,17 +71,51 @@ array sit the read precharge (3.81 um), the sense amplifier (16.05 um) and the W
 tracks run down the column: rbl, vss, WZ, vss and rblb, so a supply track lies between WZ and each read bitline. RWL,
 WWL, WS and vdd cross each cell on metal 3, and pch_b, sae, wz_en, vddwz and the rails cross the periphery on metal 1,
 so that columns abut at a pitch of 5.52 um. The sense amplifier's input pair, latch pairs and precharge pairs are
-mirrored about the column's centre line, and rbl and rblb carry 16.0 fF of wiring each in the extraction.
+mirrored about the column's centre line.
 
-![drawn column](doc/column.png)
+N4, the write access device, sits under the rblb track, so its WZ side couples into rblb. Each cell therefore carries
+a small WZ island beside the rbl track, fed on metal 1 under the vss track and the vdd strap, which gives rbl the same
+coupling. A WZ edge is then common mode at the sense amplifier. The island costs about 12 fF on WZ (36.7 fF against
+24.6 fF), which the WZ driver carries. A plate on rbl, its size set on the extraction, keeps the two bitlines' wiring
+equal.
 
-`doc/column.png` is made by `doc/column_plot.py` from `build/layout/column.gds`. The column passes the kit's KLayout
-DRC deck (its antenna rules are not run), Magic's full rules and LVS in `signoff/swdr_column.toml`, and a slip in the
-cell script (N4's via on the vss shield track, `tests/faults/n4_via_on_shield.patch`) fails its LVS.
-The extraction is capacitance only. What stays
-estimated in `spice/` is the resistance of the row lines across the array (88 um of metal 3), the control lines from
-the control block to the first column and the return of pch_b, the predecode lines, and the replica timer's own
-wordline and bitline wires, which are not drawn.
+`layout/array.tcl` places the drawn column sixteen times at the 5.52 um pitch, without mirroring. A vss track on
+metal 2 runs on every boundary between columns and at both edges, over the cells, and meets the cells' shared vss
+rails. Beyond it, each edge has a dummy track tied to vdd where the missing neighbour's bitline would be, then a vdd
+strap and a vss strap on metal 2. The straps take every cell row's vdd line and vss rail and the periphery's supply
+rails, so vdd and vss are each one net in the array and no port is joined by the level above. The array is 92.52 by
+70.98 um (6567 um2). The same script draws the slice's three-column piece (`column3`, 20.76 by 70.98 um), whose
+middle column sits between drawn neighbours.
+
+| Coupling, extracted (capacitance only) | fF |
+|---|---|
+| C(wz, rbl) of the column, own WZ | 1.611 (0.055 before the island) |
+| C(wz, rblb) of the column, own WZ | 1.621 |
+| rbl and rblb of the column alone, total | 15.99 and 16.01 |
+| Left neighbour's WZ into rbl, array | 0.080 |
+| Right neighbour's WZ into rblb, array | 0.000 |
+| Neighbour's rblb into rbl, array | 0.80 (2.80 without the boundary tracks) |
+| rbl and rblb of an inner column, array, total | 19.17 and 19.24 |
+| rbl of column 0 and rblb of column 15, total | 18.86 and 18.96 |
+
+These figures are from `signoff extract` of `signoff/swdr_column.toml` and `signoff/swdr_core.toml` on commit
+fc49375. The neighbour's WZ still reaches rbl through N4's diffusion at the cell edge, below the boundary track, and
+nothing matches it on rblb. That 0.08 fF is what the WZ coupling bench sees from the left neighbour (see Results).
+
+![drawn column](doc/column.png) ![drawn array](doc/array.png)
+
+`doc/column.png` and `doc/array.png` are made by `doc/column_plot.py` from `build/layout/column.gds` and
+`build/layout/array.gds`. The column passes the kit's KLayout DRC deck (its antenna rules are not run), Magic's full
+rules and LVS in `signoff/swdr_column.toml`, and a slip in the cell script (N4's via on the vss shield track,
+`tests/faults/n4_via_on_shield.patch`) fails its LVS. The array and the three-column piece pass the same DRC and LVS
+in `signoff/swdr_core.toml`, which joins no port, and the array bench writes and reads two rows of the extracted
+array at the five corners. Every bench of `signoff/swdr16x16.toml` that holds the array or the three-column piece
+simulates its extraction, so the coupling between columns is in every whole-macro run and in the slice.
+
+The extraction is capacitance only, and extracted wiring is nominal at every corner: the kit's RC corners move only
+its own resistors and capacitors and our wire estimates. What stays estimated in `spice/` is the resistance of the
+row lines across the array (88 um of metal 3), the control lines from the control block to the first column and the
+return of pch_b, the predecode lines, and the replica timer's wordline and bitline wires, which are not drawn.
 
 ## Model and test-mode sequencer
 
