@@ -6,6 +6,7 @@
 .include ../spice/write_decoder.spice
 .include ../spice/read_decoder.spice
 .include ../spice/control_wires.spice
+.include ../spice/replica_wires.spice
 .include ../spice/swdr16x16.spice
 .include ../trim/codes.spice
 

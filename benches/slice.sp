@@ -3,7 +3,7 @@ SWDR 16x16 column slice: bitline differential at sae with aggressor writes, at t
 .include slice_fixture.spice
 
 .save v(xcol.rbl) v(xcol.rblb) v(sae) v(vdd) v(pch_far) v(rwl1) v(rwl2) v(rdata_q)
-.save v(xcol.xcell1.a) v(xcol.xcell2.b) v(xrep.rblr_near) v(code_now)
+.save v(xcol.xcell1.a) v(xcol.xcell2.b) v(rblr_near) v(code_now)
 
 * MEASUREMENTS
 * Each read is signed by its expected data, so a positive figure is a differential of the right sign.
@@ -30,7 +30,7 @@ meas tran high_1 min v(xcol.xcell1.a) from=1n to=6n
 meas tran high_2 min v(xcol.xcell2.b) from=6n to=11n
 let dip = 1000 * (v(vdd)[0] - min(high_1, high_2))
 echo "cell_dip_mv = $&dip"
-meas tran rblr_low min v(xrep.rblr_near) from=1n to=12n
+meas tran rblr_low min v(rblr_near) from=1n to=12n
 let rblr_min = 1000 * rblr_low
 echo "rblr_min_mv = $&rblr_min"
 meas tran got_1 find v(rdata_q) at=10.8n

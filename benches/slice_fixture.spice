@@ -3,6 +3,7 @@
 .include ../spice/column.spice
 .include ../spice/row_wires.spice
 .include ../spice/control_wires.spice
+.include ../spice/replica_wires.spice
 .include ../trim/codes.spice
 
 * SUPPLIES
@@ -49,8 +50,9 @@ xwd wdata ck wd vdd vss dff
 xrctl ck vdd sae pch_b rp vdd vss read_ctrl
 xwctl ck vdd wwl_any wp wz_en vdd vss write_ctrl
 xren pch_far sae rwl_off vdd vss read_enable
-xrep rp pch_far trim0 trim1 trim2 sae vdd vss replica_timer
+xrep rp pch_far trim0 trim1 trim2 sae rep_wl_near rep_wl rblr_near rblr vdd vss replica_timer
 xwires sae pch_b pch_far wz_en vss control_wires
+xrep_wires rep_wl_near rep_wl rblr_near rblr rwl_off rwl_off_far vss replica_wires
 
 * READ ROWS 1 AND 2
 * The high predecode line 0 is static, so the NANDs of rows 1 and 2 see vdd on pb.
@@ -61,8 +63,8 @@ xlow2 low2_near low2 vss predecode_wire
 xlow3 low3_near low3 vss predecode_wire
 xnand1 low1 vdd selb1 vdd vss dec_nand
 xnand2 low2 vdd selb2 vdd vss dec_nand
-xdrive1 selb1 rwl_off rwl_near1 vdd vss wl_driver
-xdrive2 selb2 rwl_off rwl_near2 vdd vss wl_driver
+xdrive1 selb1 rwl_off_far rwl_near1 vdd vss wl_driver
+xdrive2 selb2 rwl_off_far rwl_near2 vdd vss wl_driver
 xline1 rwl_near1 rwl1 vss row_wire
 xline2 rwl_near2 rwl2 vss row_wire
 
@@ -109,8 +111,8 @@ xsae_load_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=55.2 l=0.15
 xpch_load vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=39.6 l=0.15
 xwzen_load_n vss wz_en vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15
 xwzen_load_p vdd wz_en vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15
-xoff_load_n vss rwl_off vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15
-xoff_load_p vdd rwl_off vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15
+xoff_load_n vss rwl_off_far vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15
+xoff_load_p vdd rwl_off_far vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15
 xck_load_n vss ck vss vss sky130_fd_pr__nfet_01v8 w=9.66 l=0.15
 xck_load_p vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=19.32 l=0.15
 

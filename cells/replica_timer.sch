@@ -10,11 +10,16 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=t0}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=t1}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=t2}
 C {opin.sym} -300 200 0 0 {name=p6 lab=sae}
-C {iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=rwl_near}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=rwl}
+C {iopin.sym} -300 320 0 0 {name=p9 lab=rblr_near}
+C {iopin.sym} -300 360 0 0 {name=p10 lab=rblr}
+C {iopin.sym} -300 400 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -300 440 0 0 {name=p12 lab=vss}
 T {REPLICA WORDLINE} 0 -160 0 0 0.3 0.3 {}
-T {The last two stages of the wordline driver, its wire and a 16-cell load repeat the read row. The predecoder, its wire, the row NAND
-and the NOR are left out, so the replica wordline leads RWL by about the delay of the detector and the sae driver.} 0 -130 0 0 0.2 0.2 {}
+T {The last two stages of the wordline driver and a 16-cell load repeat the read row. The predecoder, its wire, the row NAND
+and the NOR are left out, so the replica wordline leads RWL by about the delay of the detector and the sae driver.
+The wordline's wire and RBLR's run between the near and far ports, in replica_wires beside this block.} 0 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MB5 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {as the wordline driver} 840 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l33 lab=vdd}
@@ -50,18 +55,6 @@ C {lab_pin.sym} 1020 270 0 0 {name=l45 lab=rwl_near}
 C {lab_pin.sym} 980 300 0 0 {name=l46 lab=y}
 C {lab_pin.sym} 1020 330 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1020 300 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_generic_m1.sym} 1200 0 0 0 {name=R1 W=0.14 L=64 model=res_generic_m1 mult=1}
-T {row wire estimate, 64 um of metal 1} 1240 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 -30 0 0 {name=l49 lab=rwl_near}
-C {lab_pin.sym} 1200 30 0 0 {name=l50 lab=rwl}
-C {capa.sym} 1400 0 0 0 {name=C1 value=5f m=1}
-T {near half of the row wire} 1440 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1400 -30 0 0 {name=l51 lab=rwl_near}
-C {lab_pin.sym} 1400 30 0 0 {name=l52 lab=vss}
-C {capa.sym} 1600 0 0 0 {name=C2 value=5f m=1}
-T {far half of the row wire} 1640 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 -30 0 0 {name=l53 lab=rwl}
-C {lab_pin.sym} 1600 30 0 0 {name=l54 lab=vss}
 T {REPLICA CELLS} 0 440 0 0 0.3 0.3 {}
 T {A full column of sixteen replica cells, all read at once, so RBLR falls sixteen times faster than a bitline and the
 detector's low trip point costs little. They also load the replica wordline as sixteen cells load RWL.} 0 470 0 0 0.2 0.2 {}
@@ -71,18 +64,6 @@ C {lab_pin.sym} 280 680 0 1 {name=l1002 lab=rblr}
 C {lab_pin.sym} 120 720 0 0 {name=l1003 lab=vdd}
 C {lab_pin.sym} 280 720 0 1 {name=l1004 lab=vss}
 T {REPLICA BITLINE} 0 1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_m1.sym} 200 1500 0 0 {name=R2 W=0.14 L=45 model=res_generic_m1 mult=1}
-T {bitline wire estimate, 45 um of metal 1} 240 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 1470 0 0 {name=l195 lab=rblr_near}
-C {lab_pin.sym} 200 1530 0 0 {name=l196 lab=rblr}
-C {capa.sym} 400 1500 0 0 {name=C3 value=4f m=1}
-T {near half of the bitline wire} 440 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 1470 0 0 {name=l197 lab=rblr_near}
-C {lab_pin.sym} 400 1530 0 0 {name=l198 lab=vss}
-C {capa.sym} 600 1500 0 0 {name=C4 value=4f m=1}
-T {far half of the bitline wire} 640 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 1470 0 0 {name=l199 lab=rblr}
-C {lab_pin.sym} 600 1530 0 0 {name=l200 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MP1 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {precharge, two in series, recharges RBLR and all seven units} 840 1440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1470 0 0 {name=l205 lab=vdd}

@@ -43,15 +43,16 @@ xra3 raddr3 ck ra3 vdd vss dff
 xwctl ck we_q wwl_any wp wz_en vdd vss write_ctrl
 xrctl ck re_q sae pch_b rp vdd vss read_ctrl
 xren pch_far sae rwl_off vdd vss read_enable
-xrep rp pch_far trim0 trim1 trim2 sae vdd vss replica_timer
+xrep rp pch_far trim0 trim1 trim2 sae rep_wl_near rep_wl rblr_near rblr vdd vss replica_timer
 xwires sae pch_b pch_far wz_en vss control_wires
+xrep_wires rep_wl_near rep_wl rblr_near rblr rwl_off rwl_off_far vss replica_wires
 
 * DECODERS
 xwdec wp wa0 wa1 wa2 wa3
 + ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wwl_any vdd vss write_decoder
-xrdec rp rwl_off ra0 ra1 ra2 ra3
+xrdec rp rwl_off_far ra0 ra1 ra2 ra3
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd vss read_decoder
 

@@ -80,7 +80,8 @@ DRC deck, Magic's full rules and LVS in `signoff/swdr_column.toml`, and a slip i
 shield track, `tests/faults/n4_via_on_shield.patch`) fails its LVS. The extraction is capacitance only. What stays
 estimated in `spice/` is the resistance of the row lines across the array (88 um of metal 3), the control lines from
 the control block to the first column and the return of pch_b, the predecode lines, and the replica timer's own
-wordline and bitline wires, which are not drawn.
+wordline, bitline and `rwl_off` wires (`spice/replica_wires.spice`, sized from the column's extraction), which are
+not drawn.
 
 ## Model and test-mode sequencer
 
