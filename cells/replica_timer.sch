@@ -64,20 +64,46 @@ C {lab_pin.sym} 280 680 0 1 {name=l1002 lab=rblr}
 C {lab_pin.sym} 120 720 0 0 {name=l1003 lab=vdd}
 C {lab_pin.sym} 280 720 0 1 {name=l1004 lab=vss}
 T {REPLICA BITLINE} 0 1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MP1 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {precharge, two in series, recharges RBLR and all seven units} 840 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 1470 0 0 {name=l205 lab=vdd}
-C {lab_pin.sym} 780 1500 0 0 {name=l206 lab=pch_b}
-C {lab_pin.sym} 820 1530 0 0 {name=l207 lab=precharge_mid}
-C {lab_pin.sym} 820 1500 0 0 {name=l208 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MP2 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {precharge, two in series} 1040 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 1470 0 0 {name=l305 lab=precharge_mid}
-C {lab_pin.sym} 980 1500 0 0 {name=l306 lab=rp}
-C {lab_pin.sym} 1020 1530 0 0 {name=l307 lab=rblr_near}
-C {lab_pin.sym} 1020 1500 0 0 {name=l308 lab=vdd}
-T {RBLR is released by rp, ahead of pch_b, because the column's precharge ends only as RWL rises and the replica
-must fire within a few tens of picoseconds of RWL. pch_b holds it released until the sense has ended.} 0 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MP1 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {RBLR's precharge, within 20 mV 0.86 ns after pch_b falls at ss and code 7, in a 1.63 ns window} 840 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1470 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 780 1500 0 0 {name=l402 lab=precharge_b}
+C {lab_pin.sym} 820 1530 0 0 {name=l403 lab=rblr_near}
+C {lab_pin.sym} 820 1500 0 0 {name=l404 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MP2 W=10 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {releases the precharge 58 ps ahead of the replica wordline at ff} 1040 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1470 0 0 {name=l405 lab=vdd}
+C {lab_pin.sym} 980 1500 0 0 {name=l406 lab=precharging}
+C {lab_pin.sym} 1020 1530 0 0 {name=l407 lab=precharge_b}
+C {lab_pin.sym} 1020 1500 0 0 {name=l408 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MN2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {precharge start, not timed} 1240 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1470 0 0 {name=l409 lab=precharge_b}
+C {lab_pin.sym} 1180 1500 0 0 {name=l410 lab=precharging}
+C {lab_pin.sym} 1220 1530 0 0 {name=l411 lab=vss}
+C {lab_pin.sym} 1220 1500 0 0 {name=l412 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1500 0 0 {name=MQ0 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {unit 0's own precharge: through its switch alone a unit was left 40 mV short at ss} 1440 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1470 0 0 {name=l413 lab=vdd}
+C {lab_pin.sym} 1380 1500 0 0 {name=l414 lab=precharge_b}
+C {lab_pin.sym} 1420 1530 0 0 {name=l415 lab=unit0}
+C {lab_pin.sym} 1420 1500 0 0 {name=l416 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MQ1 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {twice unit 0} 1640 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1470 0 0 {name=l418 lab=vdd}
+C {lab_pin.sym} 1580 1500 0 0 {name=l419 lab=precharge_b}
+C {lab_pin.sym} 1620 1530 0 0 {name=l420 lab=unit1}
+C {lab_pin.sym} 1620 1500 0 0 {name=l421 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=MQ2 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {four times unit 0} 1840 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 1470 0 0 {name=l423 lab=vdd}
+C {lab_pin.sym} 1780 1500 0 0 {name=l424 lab=precharge_b}
+C {lab_pin.sym} 1820 1530 0 0 {name=l425 lab=unit2}
+C {lab_pin.sym} 1820 1500 0 0 {name=l426 lab=vdd}
+T {RBLR and each trim unit are precharged while rp and pch_b are both low, from the detector reset's NOR, and every unit has a
+precharge of its own. The two in series that were gated by pch_b and rp left RBLR and the units up to 0.6 V short by the next read at ss.
+rp releases them ahead of pch_b, because the column's precharge ends only as RWL rises and the replica must fire within a few tens
+of picoseconds of RWL. pch_b holds them released until the sense has ended.} 0 1360 0 0 0.2 0.2 {}
 T {TRIM LOAD} 0 1660 0 0 0.3 0.3 {}
 T {Each unit is switched by a transmission gate, because an NMOS switch alone passes only part of the swing and shows a third to a half of its load.
 A keeper holds an unused unit at vdd.} 0 1690 0 0 0.2 0.2 {}
@@ -226,28 +252,28 @@ C {lab_pin.sym} 420 2670 0 0 {name=l301 lab=sae}
 C {lab_pin.sym} 380 2700 0 0 {name=l302 lab=detect_b}
 C {lab_pin.sym} 420 2730 0 0 {name=l303 lab=vss}
 C {lab_pin.sym} 420 2700 0 0 {name=l304 lab=vss}
-T {DETECTOR RESET} 800 2260 0 0 0.3 0.3 {}
+T {DETECTOR RESET AND PRECHARGE ENABLE} 800 2260 0 0 0.3 0.3 {}
 T {detect is cleared while RBLR is precharged, because the weak pull-down alone left sae high into the next read at ss.} 800 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MR1 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {two in series} 840 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MR1 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two in series, start the precharge after the read} 840 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2370 0 0 {name=l309 lab=vdd}
 C {lab_pin.sym} 780 2400 0 0 {name=l310 lab=pch_b}
 C {lab_pin.sym} 820 2430 0 0 {name=l311 lab=reset_mid}
 C {lab_pin.sym} 820 2400 0 0 {name=l312 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MR2 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MR2 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {two in series} 1040 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 2370 0 0 {name=l313 lab=reset_mid}
 C {lab_pin.sym} 980 2400 0 0 {name=l314 lab=rp}
 C {lab_pin.sym} 1020 2430 0 0 {name=l315 lab=precharging}
 C {lab_pin.sym} 1020 2400 0 0 {name=l316 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=MR3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {minimum} 840 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=MR3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {holds the precharge off while pch_b is high} 840 2640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2670 0 0 {name=l317 lab=precharging}
 C {lab_pin.sym} 780 2700 0 0 {name=l318 lab=pch_b}
 C {lab_pin.sym} 820 2730 0 0 {name=l319 lab=vss}
 C {lab_pin.sym} 820 2700 0 0 {name=l320 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2700 0 0 {name=MR4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {minimum} 1040 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2700 0 0 {name=MR4 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {releases the precharge as rp rises} 1040 2640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 2670 0 0 {name=l321 lab=precharging}
 C {lab_pin.sym} 980 2700 0 0 {name=l322 lab=rp}
 C {lab_pin.sym} 1020 2730 0 0 {name=l323 lab=vss}
