@@ -96,8 +96,11 @@ def fit(codes_text, energy_text, vdd):
 
     t_wl_sae = by_code(codes, "t_wl_sae_ns")
     dv = by_code(codes, "dv_mv")
+    dv_second = by_code(codes, "dv_mv_r2")
     t_sae_q_rise = by_code(codes, "t_sae_q_rise_ns")
 
+    # The fit takes the first read, a 1, which is the replica cells' slower read state and the smaller differential.
+    # The second read (a 0) starts from the replica as the first left it, and only its order in code is judged.
     # t_wl_sae bends up with code at the fast corners. A straight line missed code 0 by 0.27 of a step at ff.
     t2, t1, t0 = np.polyfit(code, t_wl_sae, 2)
     dv2, dv1, dv0 = np.polyfit(code, dv, 2)
@@ -119,7 +122,7 @@ def fit(codes_text, energy_text, vdd):
     return Fit(params,
                residual_steps(t_wl_sae, np.polyval([t2, t1, t0], code)),
                residual_steps(dv, np.polyval([dv2, dv1, dv0], code)),
-               bool(np.all(np.diff(dv) > 0)),
+               bool(np.all(np.diff(dv) > 0) and np.all(np.diff(dv_second) > 0)),
                _need(energy, "pattern_errors", "energy run"))
 
 

@@ -11,13 +11,15 @@ DV = (110.0, 135.0, 1.5)
 ENERGY = "e00_fj = 0.1\ne01_fj = 140\ne10_fj = 11\ne11_fj = 141\npattern_errors = 0\n"
 
 
-def codes_text(t_wl_sae=None, dv=None, rise=0.55, fall=0.60):
+def codes_text(t_wl_sae=None, dv=None, rise=0.55, fall=0.60, dv_second=None):
     code = np.arange(8)
     t_wl_sae = T0 + T_STEP * code if t_wl_sae is None else np.asarray(t_wl_sae)
     dv = DV[0] + DV[1] * code + DV[2] * code**2 if dv is None else np.asarray(dv)
+    dv_second = 1.3 * dv if dv_second is None else np.asarray(dv_second)
     lines = [f"t_clk_wl_ns = {T_CLK_WL}", f"t_sae_q_fall_ns = {fall}"]
     for c in code:
-        lines += [f"t_wl_sae_ns_{c} = {t_wl_sae[c]}", f"t_sae_q_rise_ns_{c} = {rise}", f"dv_mv_{c} = {dv[c]}"]
+        lines += [f"t_wl_sae_ns_{c} = {t_wl_sae[c]}", f"t_sae_q_rise_ns_{c} = {rise}", f"dv_mv_{c} = {dv[c]}",
+                  f"t_wl_sae_ns_r2_{c} = {t_wl_sae[c]}", f"dv_mv_r2_{c} = {dv_second[c]}"]
     return "\n".join(lines) + "\n"
 
 
@@ -62,6 +64,40 @@ def test_quarter_step_off_at_one_code():
 def test_falling_differential_is_flagged():
     dv = [300, 280, 260, 240, 220, 200, 180, 160]
     assert not fit(codes_text(dv=dv), ENERGY, 1.8).dv_rises
+
+
+# SECOND READ
+# Figures of the slice before the replica was restored in every cycle (ss, 85 C, codes 0 to 7): the first read rises
+# with code, the second stops rising after code 4.
+FIRST_READ = [154.5, 253.2, 375.8, 494.6, 633.3, 750.5, 869.3, 982.5]
+SECOND_READ = [188.3, 327.1, 485.5, 586.3, 640.2, 602.2, 530.7, 447.8]
+
+
+def test_second_read_that_stops_rising_is_flagged():
+    assert not fit(codes_text(dv=FIRST_READ, dv_second=SECOND_READ), ENERGY, 1.8).dv_rises
+
+
+def test_first_read_that_stops_rising_is_flagged():
+    assert not fit(codes_text(dv=SECOND_READ, dv_second=FIRST_READ), ENERGY, 1.8).dv_rises
+
+
+def test_one_flat_step_in_the_second_read_is_flagged():
+    second = 1.3 * np.array(FIRST_READ)
+    second[6] = second[5]
+    assert not fit(codes_text(dv=FIRST_READ, dv_second=second), ENERGY, 1.8).dv_rises
+    assert fit(codes_text(dv=FIRST_READ, dv_second=1.3 * np.array(FIRST_READ)), ENERGY, 1.8).dv_rises
+
+
+def test_fit_takes_the_first_read():
+    model = fit(codes_text(dv_second=SECOND_READ), ENERGY, 1.8)
+    assert [model.params[k] for k in ("dv0_mv", "dv1_mv", "dv2_mv")] == pytest.approx(DV)
+    assert model.dv_residual_steps == pytest.approx(0, abs=1e-9)
+
+
+def test_missing_second_read_fails():
+    text = "\n".join(line for line in codes_text().splitlines() if not line.startswith("dv_mv_r2_5"))
+    with pytest.raises(FitError, match="dv_mv_r2_5"):
+        fit(text, ENERGY, 1.8)
 
 
 def test_residual_of_a_falling_fit_is_never_small():

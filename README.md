@@ -92,12 +92,15 @@ word make the word and rdata X, and every written bit adds the energy of its pat
 accumulator. The model reads its parameters from a table given with `+params=FILE`.
 
 The model bench (`model/run.py`, a signoff command at every corner) makes three runs through the corner's header and
-netlist: the column slice over all eight codes in one ngspice run (`benches/model_codes.sp`), one write of each
-pattern on the drawn column (`benches/model_energy.sp`), and a whole-macro run that writes two words and reads them
-back with every rdata bit toggling on both edges, then idles (`benches/model_read.sp`). `model/fit.py` fits the
-table, the sequencer picks a code on the fitted model in Icarus, and the bench prints the model's access at the
-committed code against the whole-macro read, the code difference against `trim/codes.spice`, the worst fit residual in
-steps, the write energy of each pattern, the ACWP and the macro's idle current. The committed fits in `model/params/`
+netlist: the column slice over all eight codes in one ngspice run, two reads 5 ns apart at each code
+(`benches/model_codes.sp`), one write of each pattern on the drawn column (`benches/model_energy.sp`), and a
+whole-macro run that writes two words and reads them back with every rdata bit toggling on both edges, then idles
+(`benches/model_read.sp`). `model/fit.py` fits the table to the first read of each code (a 1, the smaller
+differential), and dv_rises is 1 only where the differential rises from each code to the next in both reads. The
+second read shows a replica that has not recovered from the first. The sequencer picks a code on the fitted model
+in Icarus, and the bench prints the model's access at the committed code against the whole-macro read, the code
+difference against `trim/codes.spice`, the worst fit residual in steps, the write energy of each pattern, the ACWP and
+the macro's idle current. The committed fits in `model/params/`
 are written by `make model-params`, and `make trim` writes `trim/codes.spice` from the sequencer's pick on them.
 
 `rtl/trim_sequencer.sv` steps the code from 0 to 7 and runs a March C- (up w0; up r0,w1; up r1,w0; down r0,w1; down
