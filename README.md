@@ -60,8 +60,11 @@ replica wordline starts from a NAND of the read pulse and the same far end, so t
 same release. The replica bitline (RBLR) is a column of sixteen replica cells, all storing the slower read state and
 all read at once, plus a load of 0 to 7 units set by `trim`. RBLR falls sixteen times faster than a bitline, and its
 detector fires `sae` into the sixteen StrongARM sense amplifiers. `sae` raises the RWL drivers' inhibit at once, so
-RWL falls about 300 ps after the decision, and it ends the read pulse, after which the precharge returns. With `re`
-low no read pulse starts, neither the replica nor `sae` fires, and `rdata` holds.
+RWL falls about 300 ps after the decision, and it ends the read pulse, after which the precharge returns. RBLR and
+each trim unit have a precharge of their own, enabled by a NOR of the read pulse and the far end of `pch_b`, so both
+are back at vdd before the next read at every code. `benches/replica.sp` holds this on the replica timer alone: two
+reads at 200 MHz at each code, where the delay from the replica wordline to `sae` must rise with code in both. With
+`re` low no read pulse starts, neither the replica nor `sae` fires, and `rdata` holds.
 
 ## Layout
 
@@ -100,8 +103,8 @@ differential), and dv_rises is 1 only where the differential rises from each cod
 second read shows a replica that has not recovered from the first. The sequencer picks a code on the fitted model
 in Icarus, and the bench prints the model's access at the committed code against the whole-macro read, the code
 difference against `trim/codes.spice`, the worst fit residual in steps, the write energy of each pattern, the ACWP and
-the macro's idle current. The committed fits in `model/params/`
-are written by `make model-params`, and `make trim` writes `trim/codes.spice` from the sequencer's pick on them.
+the macro's idle current. The committed fits in `model/params/` are written by `make model-params`, and `make trim`
+writes `trim/codes.spice` from the sequencer's pick on them.
 
 `rtl/trim_sequencer.sv` steps the code from 0 to 7 and runs a March C- (up w0; up r0,w1; up r1,w0; down r0,w1; down
 r1,w0; up r0) over the sixteen words at each code. It reads word i in one cycle and writes it in the next, beside the
