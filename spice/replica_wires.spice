@@ -1,6 +1,7 @@
 * REPLICA TIMER WIRES
-* Sized from the drawn column's extraction (signoff extract of swdr_column), which holds the same lines over one
-* column. Each capacitance is the net's whole extracted capacitance, taken to ground and split between the ends.
+* Sized from the drawn column's extraction (signoff extract of swdr_column, commit b1ee85a), which holds the same lines
+* over one column. Each capacitance is the net's whole extracted capacitance, taken to ground and split between
+* the ends.
 
 .subckt replica_wires wl_near wl_far rblr_near rblr_far off_near off_far vss
 * replica wordline, as a read row: 16 columns of 2.46 fF (rows 1 to 14 of the extraction) and one more pitch of
