@@ -64,14 +64,14 @@ C {lab_pin.sym} 280 680 0 1 {name=l1002 lab=rblr}
 C {lab_pin.sym} 120 720 0 0 {name=l1003 lab=vdd}
 C {lab_pin.sym} 280 720 0 1 {name=l1004 lab=vss}
 T {REPLICA BITLINE} 0 1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MP1 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {RBLR's precharge, within 20 mV 0.86 ns after pch_b falls at ss and code 7, in a 1.63 ns window} 840 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MP1 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {RBLR's precharge: RBLR and the units within 20 mV 0.93 ns after pch_b falls at ss and code 7, in a 1.65 ns window} 840 1440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1470 0 0 {name=l401 lab=vdd}
 C {lab_pin.sym} 780 1500 0 0 {name=l402 lab=precharge_b}
 C {lab_pin.sym} 820 1530 0 0 {name=l403 lab=rblr_near}
 C {lab_pin.sym} 820 1500 0 0 {name=l404 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MP2 W=10 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {releases the precharge 58 ps ahead of the replica wordline at ff} 1040 1440 0 0 0.2 0.2 {}
+T {releases the precharge 70 ps ahead of the replica wordline at ff} 1040 1440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 1470 0 0 {name=l405 lab=vdd}
 C {lab_pin.sym} 980 1500 0 0 {name=l406 lab=precharging}
 C {lab_pin.sym} 1020 1530 0 0 {name=l407 lab=precharge_b}
