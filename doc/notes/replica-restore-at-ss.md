@@ -34,4 +34,4 @@ code at every corner (at ss and 85 C, 910, 1074, 1219 and 1331 mV at codes 4 to 
 
 The whole-macro pattern at ss (1.62 V, 0 C, nominal, schematic periphery with the extracted column) read 0 errors in
 176 bits with read access 3.196 ns on b1ee85a, 3.265 ns on 8502368 and 3.258 ns on 9b65d41, so the fix itself takes
-7 ps off, and the rise comes from the wire estimates (see the note on them).
+7 ps off, and the rise comes from the wire estimates (see "Replica wire estimates from the extraction").

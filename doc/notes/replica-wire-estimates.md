@@ -15,4 +15,4 @@ With these loads the replica fires later. On the slice at ss (schematic, nominal
 pch_b to sae at code 0 went from 524 to 599 ps (commit b1ee85a against 8502368), and the differential at code 1 from
 216 to 295 mV. The whole-macro pattern at ss gave read access 3.196 ns before and 3.265 ns after, with 0 errors.
 Code 0 now gives 140 to 170 mV on the nominal slice at every corner (commit 9b65d41), well above the 45 mV pass rule,
-so the trim is picked again on these loads.
+so the trim search and the model fits must be redone on these loads.
