@@ -60,8 +60,11 @@ replica wordline starts from a NAND of the read pulse and the same far end, so t
 same release. The replica bitline (RBLR) is a column of sixteen replica cells, all storing the slower read state and
 all read at once, plus a load of 0 to 7 units set by `trim`. RBLR falls sixteen times faster than a bitline, and its
 detector fires `sae` into the sixteen StrongARM sense amplifiers. `sae` raises the RWL drivers' inhibit at once, so
-RWL falls about 300 ps after the decision, and it ends the read pulse, after which the precharge returns. With `re`
-low no read pulse starts, neither the replica nor `sae` fires, and `rdata` holds.
+RWL falls about 300 ps after the decision, and it ends the read pulse, after which the precharge returns. RBLR and
+each trim unit have a precharge of their own, enabled by a NOR of the read pulse and the far end of `pch_b`, so both
+are back at vdd before the next read at every code. `benches/replica.sp` holds this on the replica timer alone: two
+reads at 200 MHz at each code, where the delay from the replica wordline to `sae` must rise with code in both. With
+`re` low no read pulse starts, neither the replica nor `sae` fires, and `rdata` holds.
 
 ## Layout
 
@@ -115,7 +118,9 @@ simulates its extraction, so the coupling between columns is in every whole-macr
 The extraction is capacitance only, and extracted wiring is nominal at every corner: the kit's RC corners move only
 its own resistors and capacitors and our wire estimates. What stays estimated in `spice/` is the resistance of the
 row lines across the array (88 um of metal 3), the control lines from the control block to the first column and the
-return of pch_b, the predecode lines, and the replica timer's wordline and bitline wires, which are not drawn.
+return of pch_b, the predecode lines, and the replica timer's own
+wordline, bitline and `rwl_off` wires (`spice/replica_wires.spice`, sized from the array's extraction), which are
+not drawn.
 
 ## Model and test-mode sequencer
 
@@ -126,13 +131,16 @@ word make the word and rdata X, and every written bit adds the energy of its pat
 accumulator. The model reads its parameters from a table given with `+params=FILE`.
 
 The model bench (`model/run.py`, a signoff command at every corner) makes three runs through the corner's header and
-netlist: the column slice over all eight codes in one ngspice run (`benches/model_codes.sp`), one write of each
-pattern on the drawn column (`benches/model_energy.sp`), and a whole-macro run that writes two words and reads them
-back with every rdata bit toggling on both edges, then idles (`benches/model_read.sp`). `model/fit.py` fits the
-table, the sequencer picks a code on the fitted model in Icarus, and the bench prints the model's access at the
-committed code against the whole-macro read, the code difference against `trim/codes.spice`, the worst fit residual in
-steps, the write energy of each pattern, the ACWP and the macro's idle current. The committed fits in `model/params/`
-are written by `make model-params`, and `make trim` writes `trim/codes.spice` from the sequencer's pick on them.
+netlist: the column slice over all eight codes in one ngspice run, two reads 5 ns apart at each code
+(`benches/model_codes.sp`), one write of each pattern on the drawn column (`benches/model_energy.sp`), and a
+whole-macro run that writes two words and reads them back with every rdata bit toggling on both edges, then idles
+(`benches/model_read.sp`). `model/fit.py` fits the table to the first read of each code (a 1, the smaller
+differential), and dv_rises is 1 only where the differential rises from each code to the next in both reads. The
+second read shows a replica that has not recovered from the first. The sequencer picks a code on the fitted model
+in Icarus, and the bench prints the model's access at the committed code against the whole-macro read, the code
+difference against `trim/codes.spice`, the worst fit residual in steps, the write energy of each pattern, the ACWP and
+the macro's idle current. The committed fits in `model/params/` are written by `make model-params`, and `make trim`
+writes `trim/codes.spice` from the sequencer's pick on them.
 
 `rtl/trim_sequencer.sv` steps the code from 0 to 7 and runs a March C- (up w0; up r0,w1; up r1,w0; down r0,w1; down
 r1,w0; up r0) over the sixteen words at each code. It reads word i in one cycle and writes it in the next, beside the
