@@ -1,6 +1,7 @@
 SWDR 16x16 model fit: column slice, two reads back to back at each of the eight codes
 
 .include slice_fixture.spice
+.include slice_columns.spice
 
 * SENSE AMPLIFIER LATCH
 * q starts low, so that the read of a 1 gives a rising rdata at every code.

@@ -1,6 +1,7 @@
 SWDR 16x16 column slice: bitline differential at sae with aggressor writes, at the trimmed code, at code 4 and at code 1
 
 .include slice_fixture.spice
+.include slice_columns.spice
 
 .save v(xcol.xcol1.rbl) v(xcol.xcol1.rblb) v(sae) v(vdd) v(pch_far) v(rwl1) v(rwl2) v(rdata_q)
 .save v(xcol.xcol1.xcell1.a) v(xcol.xcol1.xcell2.b) v(rblr_near) v(code_now)

@@ -79,19 +79,10 @@ xws_line9 ws_near9 ws9 vss row_wire
 xwwl_line9 wwl_near9 wwl9 vss row_wire
 xany vss vss vss vss vss vss vss vss vss wwl9 vss vss vss vss vss vss wwl_any vdd vss wwl_or16
 
-* COLUMNS
-* The neighbours write what the middle column writes, so all three WZ lines fall together.
-xcol vss rwl1 rwl2 vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss wwl9 vss vss vss vss vss vss
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd ws9 vdd vdd vdd vdd vdd vdd
-+ wd wd wd q_left q q_right wz_en pch_b sae vdd vddwz vss column3
-
 * OUTPUT
 xout q rdata vdd vss out_driver
 xcapture ck rdata vss vss vdd vdd rdata_q sky130_fd_sc_hd__dfxtp_1
 crdata rdata vss 20f
-xq_left q_left vss vss vdd vdd q_left_b sky130_fd_sc_hd__inv_2
-xq_right q_right vss vss vdd vdd q_right_b sky130_fd_sc_hd__inv_2
 
 * LOADS OF THE REST OF THE ARRAY
 * Gate loads of the thirteen other columns, of the fourteen other RWL drivers' inhibit inputs and of the registers
