@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it, and
 the specification. Each finding below names the case that fails, how bad it is, what the design does about it, and
 the bench or run that covers it. Findings R1 to R17 come from the first review, S1 to S5 from the second, T1 to T7 from the review of
 the first whole macro, which read its netlists and the waveforms of its CI run, and U1 and U2 from runs of the
-pattern and the slice at a finer step and with the aggressor moved, made while the model was fitted. Where a
+pattern and the slice at a finer step and with the aggressor moved, made while the model was fitted. V1 to V10 come
+from a review of stages 2 and 3 that read the netlists, the layout scripts and the extraction of a CI run and made
+small runs on that extraction, and P1 to P5 from the review of the plan for the drawn core. Where a
 covering bench is not built yet, the finding stays on the open list (signoff/pending) until it is.
 
 .. list-table::
@@ -239,3 +241,110 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
        1.62 V: margin at least 35.1 ps, differential at least 112.9 mV; pattern at ff 0 errors and wz_window
        102.6 ps (doc/notes/pch-rwl-margin-high-rc.md, where the attempts that failed are listed).
      - make crossings (every row at six crossings); pattern at ff with a 25 ps step, outside CI.
+   * - V1
+     - WZ coupled into rblb alone: C(wz, rblb) 1.62 fF against C(wz, rbl) 0.055 fF in the extracted column, because
+       N4 and its strap lie under the rblb track. A WZ fall with the bitlines floating moved rblb by 125 mV at ff,
+       the whole trimmed differential, so correct reads rested on wz_window alone.
+     - High
+     - A WZ island beside the rbl track in every cell: C(wz, rbl) 1.611 fF and C(wz, rblb) 1.621 fF in the extracted
+       column, rbl and rblb 15.99 and 16.01 fF. WZ grows from 24.6 to 36.7 fF
+       (doc/notes/wz-coupling-one-sided.md). With WZ falling while the bitlines float and rising with sae, under
+       the product's read timing, the middle column of the drawn piece loses or gains at most 8.0 mV (ff, left
+       neighbour's WZ).
+     - wz_in_window and wz_in_window_reads (wz_coupling bench, five corners); swdr_column LVS and column_function.
+   * - V3
+     - Neighbouring columns were not simulated. Two drawn columns side by side give C(col0.rblb, col1.rbl) = 2.8 fF,
+       and the edge columns have one neighbour where the others have two.
+     - High
+     - layout/array.tcl draws the array with a vss track on every column boundary and at both edges, which cuts the
+       neighbour's bitline coupling to 0.80 fF, and a dummy track tied to vdd beyond each edge. The slice holds a
+       drawn three-column piece from the same script, and every whole-macro bench simulates the array's extraction.
+       The left neighbour's WZ still reaches rbl through N4's diffusion (0.080 fF, nothing on rblb), and column 0's
+       rbl and column 15's rblb carry 0.3 fF less than an inner column's.
+     - slice, wz_coupling, every whole-macro bench; array_function in swdr_core.
+   * - V4
+     - vdd was not one net in the drawn column: cell and periphery PMOS met only through the N-well, and
+       joined = ["vdd"] let LVS accept it.
+     - Medium
+     - The array has vdd and vss straps on metal 2 at both edges that take every row's vdd line and vss rail and
+       the periphery's rails. swdr_core joins no port and its LVS passes. The column alone keeps joined = ["vdd"],
+       with a comment that the array's straps join it.
+     - swdr_core lvs (array, column3).
+   * - V5
+     - The replica timer held ideal loads inside its leaf: 10 fF on the replica wordline where an extracted RWL
+       carries 34 to 39 fF, 8 fF on RBLR against a bitline's 16 fF, and none on rwl_off.
+     - Medium
+     - The estimates moved to spice/replica_wires.spice, sized from the array's extraction: 42.3 fF and 88 um of
+       metal 3 on the replica wordline, 19.2 fF and 44 um of metal 2 on RBLR, 13.5 fF and 45 um of metal 1 on
+       rwl_off. sae comes later, so every code's differential grows (doc/notes/replica-wire-estimates.md).
+     - slice, pattern (read_access), replica bench; the next stage draws the replica.
+   * - V6
+     - At ss, 1.62 V, 0 and 85 C, RBLR and the trim units were not restored between two reads 5 ns apart: at code 7
+       sae came 1,353 and then 785 ps after the far end of pch_b, and the second read's differential fell from
+       code 4 upwards.
+     - High
+     - RBLR and each trim unit have their own precharge, enabled from the detector reset's NOR of rp and pch_b. Both
+       reads agree within 1 ps at every code and corner, and the restore ends 0.93 ns into a 1.65 ns window at ss
+       code 7 (doc/notes/replica-restore-at-ss.md).
+     - replica_order (replica bench, both reads, five corners; 3 order errors on the old circuit); model_dv_rises
+       over both reads of the model bench.
+   * - V7
+     - After the read_enable change code 0 sat 13 mV above the 45 mV rule at ff_hot_low, against T6's 20 mV.
+     - Medium
+     - With the replica's wire loads (V5) and the array's bitlines, code 0 lies far above the rule at every corner,
+       so no code is within 20 mV of it. The sweep figures are in doc/crossings.md and trim/sweep.md.
+     - make trim-search and make crossings (nominal sweep over the eight codes at every corner and crossing).
+   * - V8
+     - The read pass rule was typed in three places (model fit, trim search, plots), and nothing tied it to the
+       sense amplifier's offset.
+     - Low
+     - RULE_MV is defined once in swdr/trim.py as three sigma of the 15 mV offset budget, and the others import it.
+       The model bench prints the corner's offset sigma over eight seeds beside its pick (8.88 mV at tt).
+     - model (sa_offset_sigma_mv); sa_offset; tests/test_model_fit.py.
+   * - V9
+     - With only code 6 passing, the sequencer latched 7 with flag low, so a die with no trim headroom was not
+       marked.
+     - Medium
+     - flag is raised whenever the latched code is 7. The bench's and the driver's expected picks follow. The case
+       model_only6 is added, and model_code6_first now expects the flag.
+     - sequencer (0 failures; the old RTL fails 2); the guard fault is still caught (13 failures).
+   * - V10
+     - Documents and tools: ss access misstated, pin_setup's corner, the DRC claim, a 25 ps rerun without its
+       commit, 55 % duty never run, energy pattern errors held by no row, code_delta read from comments, a silent
+       make sim, and a March replay on circuits since changed.
+     - Low
+     - Sentences corrected. The pattern at 55 % at ss and ff read 0 errors with an unchanged wz_window gap (170.0
+       and 102.6 ps), so the range stands (doc/notes/clock-duty-55.md). code_delta reads the .param. make logs each
+       step under build/logs. The March replay is repeated on the current circuits (README).
+     - model_energy_patterns; model_trim_code; pattern at 55 % outside CI; make march.
+   * - P1
+     - Drawn neighbours from the whole array would take about 74 s a slice sample against 8 s, about 11,100 s for
+       the 150 locked samples.
+     - High
+     - The slice holds the three-column piece (column3), listed in swdr_core for DRC and LVS. A nominal slice run
+       with both neighbour patterns takes 22 s at tt.
+     - CI user CPU recorded in the README.
+   * - P2
+     - Opposite data in the neighbours is the harmless case: without mirroring, the line beside a column's high
+       bitline falls only when the neighbour reads the same data.
+     - Medium
+     - The slice runs the trimmed code with the neighbours holding the same data and the opposite data and keeps
+       the worse. Nominal, the same data is worse by 8 to 12 mV at every corner.
+     - slice (bitline_diff, trim_guard, slice_read), 30 samples, five corners.
+   * - P3
+     - Once the replica is drawn, the trim-swap fault on its schematic alone leaves the extraction unchanged.
+     - Medium
+     - Not yet due: the replica is still simulated from its schematic. When it is drawn, the fault patches its
+       layout script too.
+     - The trim_bits_swapped fault (model_fit); listed in signoff/pending for the next stage.
+   * - P4
+     - Balancing only the column's own WZ within 0.1 fF misses the 10 mV row once the neighbours' WZ is counted.
+     - Medium
+     - The own WZ is balanced within 0.010 fF. The left neighbour's 0.080 fF into rbl remains, and is the worst case
+       of the WZ coupling bench (8.0 mV at ff, 6.3 to 8.0 mV over the five corners).
+     - wz_in_window, five corners.
+   * - P5
+     - The work order for the drawn core does not fit one session.
+     - Low
+     - The replica timer and the row drivers are drawn in the next stage.
+     - None: a matter of scope.
