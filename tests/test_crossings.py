@@ -45,3 +45,20 @@ def test_a_missed_row_is_a_finding_and_a_run_without_a_table_fails():
     assert run.run_failed(1, met)  # non-zero with every row met: something else went wrong
     assert run.run_failed(0, None)
     assert run.run_failed(1, None)
+
+
+def test_scale_capacitors_scales_only_capacitors():
+    text = "* title\n.subckt x a b\nC1 a b 2e-15\nCw7 a vss 1.5e-16\nX0 a b vss vss nfet w=1 l=0.15\n.ends\n"
+    scaled = run.scale_capacitors(text, 1.15).splitlines()
+    assert scaled[2] == "C1 a b 2.3e-15"
+    assert float(scaled[3].split()[3]) == pytest.approx(1.725e-16)
+    assert scaled[4] == "X0 a b vss vss nfet w=1 l=0.15"
+    low = run.scale_capacitors(text, 0.85).splitlines()
+    assert float(low[2].split()[3]) == pytest.approx(1.7e-15)
+
+
+def test_scale_capacitors_refuses_a_garbled_capacitor():
+    with pytest.raises(ValueError, match="unreadable capacitor"):
+        run.scale_capacitors("C1 a b 2f\n", 1.15)
+    with pytest.raises(ValueError, match="unreadable capacitor"):
+        run.scale_capacitors("C1 a\n", 0.85)
