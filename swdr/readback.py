@@ -141,18 +141,61 @@ def known_reads(waves, vdd, words):
     return slowest, wrong
 
 
-def window_gap(waves, vdd, wz_names, window="pch_b"):
-    """Least time between any WZ edge and a read's sensing window, from pch_b rising to pch_b falling.
+@dataclass
+class Gap:
+    seconds: float  # negative where a WZ line moves inside a read window
+    wz: str
+    side: str  # "before" the window opens or "after" it closes
+    at: float  # when that window opens or closes
 
-    Negative where an edge falls inside a window. The window runs to the precharge's return, which follows the
-    sense amplifier's decision, so it is never shorter than the sensing window itself."""
-    opens = crossings(waves.time, waves[window], vdd / 2, "rise")
-    shuts = crossings(waves.time, waves[window], vdd / 2, "fall")
-    windows = [(begin, min([t for t in shuts if t > begin], default=waves.time[-1])) for begin in opens]
-    edges = [t for name in wz_names for t in crossings(waves.time, waves[name], vdd / 2)]
-    if not windows or not edges:
-        raise WaveError("no sensing window or no WZ edge in the run, so the gap is not measured")
-    return min(max(begin - t, t - end) for begin, end in windows for t in edges)
+
+def wz_moves(time, values, vdd, rest=0.1):
+    """Intervals in which a WZ line lies more than rest of the supply away from both rails.
+
+    A fall runs from its departure below 90 % to its arrival below 10 %, and a rise the other way; an excursion that
+    turns back before the other rail counts from its departure to its return."""
+    low, high = rest * vdd, (1 - rest) * vdd
+    bounds = sorted({float(time[0]), float(time[-1]), *crossings(time, values, low), *crossings(time, values, high)})
+    moves = []
+    for begin, end in zip(bounds, bounds[1:]):
+        if not low < value_at(time, values, (begin + end) / 2) < high:
+            continue
+        if moves and moves[-1][1] == begin:
+            moves[-1] = (moves[-1][0], end)
+        else:
+            moves.append((begin, end))
+    return moves
+
+
+def read_windows(time, values, level):
+    """Intervals in which the precharge gate lies above level, so that the bitlines float."""
+    opens = crossings(time, values, level, "rise")
+    if values[0] > level:
+        opens.insert(0, float(time[0]))
+    shuts = crossings(time, values, level, "fall")
+    return [(begin, min([t for t in shuts if t > begin], default=float(time[-1]))) for begin in opens]
+
+
+def window_gap(waves, vdd, wz_names, window, vtp):
+    """Least time between a WZ line's movement and a read window, where the bitlines float.
+
+    The window opens when the precharge gate rises through vdd - |Vtp| and closes when it falls back through that
+    level. An edge before a window counts from its arrival at the far rail, and an edge after one from its
+    departure. Negative where a WZ line moves while the bitlines float."""
+    if not 0 < vtp < vdd:
+        raise WaveError(f"|Vtp| of {vtp:.4g} V lies outside 0 to {vdd:.4g} V, so the float point is unknown")
+    windows = read_windows(waves.time, waves[window], vdd - vtp)
+    moves = [(name, begin, end) for name in wz_names for begin, end in wz_moves(waves.time, waves[name], vdd)]
+    if not windows or not moves:
+        raise WaveError("no read window or no WZ edge in the run, so the gap is not measured")
+    least = None
+    for opens, shuts in windows:
+        for name, begin, end in moves:
+            gap = max(Gap(opens - end, name, "before", opens), Gap(begin - shuts, name, "after", shuts),
+                      key=lambda candidate: candidate.seconds)
+            if least is None or gap.seconds < least.seconds:
+                least = gap
+    return least
 
 
 def main(argv=None):
@@ -160,7 +203,8 @@ def main(argv=None):
                                                  "and compares rdata, cycle by cycle")
     parser.add_argument("waves", help="wrdata file, relative to $SIGNOFF_DIR where that is set")
     parser.add_argument("--wz", nargs="*", default=[], help="WZ signals whose edges must stay out of the sensing window")
-    parser.add_argument("--window", default="pch_b", help="the precharge control whose high phase is the sensing window")
+    parser.add_argument("--window", default="pch_b", help="the precharge gate at the columns, high while the bitlines float")
+    parser.add_argument("--vtp", help="signal that holds the precharge PMOS's |Vtp| at the run's corner")
     parser.add_argument("--same-word", choices=("refuse", "old", "new"), default="refuse",
                         help="a read and a write of one word in one cycle: refuse the stimulus (the default), or hold "
                              "the read to the word before or after the write")
@@ -183,7 +227,13 @@ def main(argv=None):
         print(f"pin_hold_ns = {hold * 1e9:.4f}")
         print(f"least setup: {setup_pin} at cycle {setup_cycle}, least hold: {hold_pin} at cycle {hold_cycle}")
         if args.wz:
-            print(f"wz_window_gap_ps = {window_gap(waves, vdd, args.wz, args.window) * 1e12:.1f}")
+            if not args.vtp:
+                raise WaveError("--wz needs --vtp, the signal that holds the precharge PMOS's |Vtp|")
+            vtp = float(np.median(waves[args.vtp]))
+            gap = window_gap(waves, vdd, args.wz, args.window, vtp)
+            print(f"wz_window_gap_ps = {gap.seconds * 1e12:.1f}")
+            print(f"least gap: {gap.wz} {gap.side} {args.window} passes {vdd - vtp:.3f} V (|Vtp| {vtp:.3f} V) "
+                  f"at {gap.at * 1e9:.4f} ns")
         for cycle, bit, expected in result.misses[:20]:
             print(f"miss: cycle {cycle} rdata{bit} expected {expected}")
     except WaveError as error:

@@ -125,16 +125,81 @@ def test_same_word_choice_must_be_known():
         readback.check(waves, VDD, "newest")
 
 
-def test_window_gap_sign_and_least():
-    time = np.arange(0, 10e-9, STEP)
-    pch = ramp(time, [(2e-9, 1), (4e-9, 0)])
-    early = ramp(time, [(1.5e-9, 0)], start=1)  # 0.5 ns before the window opens
-    inside = ramp(time, [(3e-9, 0)], start=1)  # 1 ns inside
-    late = ramp(time, [(4.3e-9, 1)])  # 0.3 ns after it shuts
-    for names in (["early", "late"], ["late", "early"]):
-        waves = Waves(time, {"pch_b": pch, "early": early, "late": late, "inside": inside})
-        assert readback.window_gap(waves, VDD, names) == pytest.approx(0.3e-9, abs=3e-12)
-    assert readback.window_gap(waves, VDD, ["early", "inside"]) == pytest.approx(-1e-9, abs=3e-12)
+# WZ AGAINST THE READ WINDOW
+# pch_b rises at 2 ns and falls at 4 ns in 100 ps ramps, so with |Vtp| 0.45 V (vdd - |Vtp| at 75 %) the bitlines
+# float from 2.075 ns to 4.025 ns. Each WZ edge takes 400 ps from rail to rail, so it lies between 10 % and 90 %
+# for 320 ps, starting 40 ps after its ramp starts.
+VTP = 0.45
+
+
+def line(time, edges, start, length):
+    values = np.full_like(time, start * VDD)
+    for when, level in edges:
+        values = np.where(time >= when, values + (level * VDD - values) * np.clip((time - when) / length, 0, 1), values)
+    return values
+
+
+def window_waves(**wz):
+    time = np.arange(0, 8e-9, STEP)
+    signals = {"pch_b": line(time, [(2e-9, 1), (4e-9, 0)], 0, 100e-12), "vtp": np.full_like(time, VTP)}
+    for name, (start, edges) in wz.items():
+        signals[name] = line(time, edges, start, 400e-12)
+    return Waves(time, signals)
+
+
+def test_window_gap_known_answers_on_each_side():
+    waves = window_waves(before=(1, [(1.2e-9, 0)]), after=(0, [(4.4e-9, 1)]))
+    early = readback.window_gap(waves, VDD, ["before"], "pch_b", VTP)
+    assert early.seconds == pytest.approx(2.075e-9 - 1.56e-9, abs=1e-12)  # from the fall's arrival below 10 %
+    assert (early.wz, early.side) == ("before", "before")
+    late = readback.window_gap(waves, VDD, ["after"], "pch_b", VTP)
+    assert late.seconds == pytest.approx(4.44e-9 - 4.025e-9, abs=1e-12)  # from the rise's departure above 10 %
+    assert late.side == "after" and late.at == pytest.approx(4.025e-9, abs=1e-12)
+
+
+def test_window_gap_takes_the_least_in_either_order():
+    waves = window_waves(before=(1, [(1.2e-9, 0)]), after=(0, [(4.4e-9, 1)]))
+    for names in (["before", "after"], ["after", "before"]):
+        gap = readback.window_gap(waves, VDD, names, "pch_b", VTP)
+        assert gap.seconds == pytest.approx(0.415e-9, abs=1e-12) and gap.wz == "after"
+
+
+def test_window_gap_level_follows_vtp():
+    # A larger |Vtp| floats the bitlines earlier on the rising pch_b: 0.9 V is half supply, 2.05 ns.
+    waves = window_waves(before=(1, [(1.2e-9, 0)]))
+    assert readback.window_gap(waves, VDD, ["before"], "pch_b", 0.9).seconds == pytest.approx(0.49e-9, abs=1e-12)
+
+
+def test_window_gap_is_negative_inside_the_window():
+    waves = window_waves(before=(1, [(1.2e-9, 0)]), inside=(1, [(3e-9, 0)]), late=(1, [(3.9e-9, 0)]))
+    # An edge inside counts as far in as its nearer end lies from the nearer side.
+    inside = readback.window_gap(waves, VDD, ["before", "inside"], "pch_b", VTP)
+    assert inside.seconds == pytest.approx(3.04e-9 - 4.025e-9, abs=1e-12) and inside.wz == "inside"
+    # An edge that starts in the window and ends after it counts from its departure.
+    late = readback.window_gap(waves, VDD, ["late"], "pch_b", VTP)
+    assert late.seconds == pytest.approx(3.94e-9 - 4.025e-9, abs=1e-12)
+
+
+def test_an_excursion_that_turns_back_counts_as_movement():
+    # WZ dips to half supply at 1.8 ns and is back at 1.9 ns: it lies below 90 % from 1.72 ns to 1.88 ns.
+    waves = window_waves()
+    waves.signals["dip"] = np.interp(waves.time, [0, 1.7e-9, 1.8e-9, 1.9e-9], [VDD, VDD, VDD / 2, VDD])
+    assert readback.window_gap(waves, VDD, ["dip"], "pch_b", VTP).seconds == pytest.approx(0.195e-9, abs=1e-12)
+
+
+def test_window_gap_refuses_missing_input():
+    waves = window_waves(before=(1, [(1.2e-9, 0)]), quiet=(1, []), idle=(0, []))
+    with pytest.raises(WaveError, match="no signal"):
+        readback.window_gap(waves, VDD, ["absent"], "pch_b", VTP)
+    with pytest.raises(WaveError, match="no signal"):
+        readback.window_gap(waves, VDD, ["before"], "absent", VTP)
+    with pytest.raises(WaveError, match="no read window or no WZ edge"):
+        readback.window_gap(waves, VDD, ["quiet"], "pch_b", VTP)
+    with pytest.raises(WaveError, match="no read window or no WZ edge"):
+        readback.window_gap(waves, VDD, ["before"], "idle", VTP)  # a precharge gate that never rises
+    for bad in (0.0, -0.4, VDD, float("nan")):
+        with pytest.raises(WaveError, match="outside"):
+            readback.window_gap(waves, VDD, ["before"], "pch_b", bad)
 
 
 def test_crossings_keep_direction():
@@ -229,3 +294,37 @@ def test_main_outside_the_specification_gives_errors_without_an_access_time(tmp_
     assert figures(out)["errors"] == 0
     assert readback.main([str(GOOD), "--same-word", "new"]) == 0
     assert figures(capsys.readouterr().out)["t_access_ns"] == pytest.approx(2.3, abs=1e-3)
+
+
+def with_window(path, vtp_column=True):
+    # Adds pch_b, one WZ line and |Vtp| to the good file, on its piecewise-linear time axis.
+    lines = GOOD.read_text().splitlines()
+    names = lines[0].split()
+    table = np.array([[float(word) for word in row.split()] for row in lines[1:]])
+    time = np.union1d(table[:, 0], [12.0e-9, 12.1e-9, 12.5e-9, 12.6e-9, 13.5e-9, 13.6e-9])
+    columns = [time] + [np.interp(time, table[:, 0], table[:, k]) for k in range(1, len(names))]
+    columns.append(np.interp(time, [0, 12.5e-9, 12.6e-9, 13.5e-9, 13.6e-9], [0, 0, VDD, VDD, 0]))
+    columns.append(np.interp(time, [0, 12.0e-9, 12.1e-9], [VDD, VDD, 0]))
+    names += ["xdut.pch_b", "xdut.wz0"]
+    if vtp_column:
+        columns.append(np.full_like(time, VTP))
+        names.append("vtp")
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join("%.8e" % value for value in row)
+                                                        for row in np.array(columns).T) + "\n")
+    return path
+
+
+def test_main_prints_the_wz_gap(tmp_path, capsys):
+    path = with_window(tmp_path / "w.txt")
+    assert readback.main([str(path), "--wz", "xdut.wz0", "--window", "xdut.pch_b", "--vtp", "vtp"]) == 0
+    out = capsys.readouterr().out
+    assert figures(out)["wz_window_gap_ps"] == pytest.approx(485.0, abs=0.1)
+    assert "xdut.wz0 before xdut.pch_b passes 1.350 V" in out
+
+
+def test_main_fails_without_vtp(tmp_path, capsys):
+    path = with_window(tmp_path / "w.txt", vtp_column=False)
+    assert readback.main([str(path), "--wz", "xdut.wz0", "--window", "xdut.pch_b"]) == 1
+    assert "--wz needs --vtp" in capsys.readouterr().err
+    assert readback.main([str(path), "--wz", "xdut.wz0", "--window", "xdut.pch_b", "--vtp", "vtp"]) == 1
+    assert "no signal vtp" in capsys.readouterr().err
