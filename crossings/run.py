@@ -21,10 +21,19 @@ CORNERS = {
     "fs_hot": dict(process="fs", vdd=1.62, temp=85, index=4),
     "ff_rc_high": dict(process="ff", vdd=1.98, temp=85, res="high", cap="high", index=2),
     "ss_rc_low": dict(process="ss", vdd=1.62, temp=0, res="low", cap="low", index=1),
+    "ff_cold_rc_low": dict(process="ff", vdd=1.98, temp=0, res="low", cap="low", index=2),
 }
 
 # (bench, mismatch samples)
 BENCHES = [("slice", 30), ("write", 0), ("write_mc", 30), ("snm", 40), ("sa_offset", 30), ("decoder", 0)]
+
+# The whole macro only where a row of its own is closest: the fast cold corner opens the read window soonest after
+# the WZ fall (row wz_window).
+MACRO_BENCHES = {"ff_cold_rc_low": [("pattern", 0)]}
+
+
+def benches(corner):
+    return BENCHES + MACRO_BENCHES.get(corner, [])
 
 
 def configuration():
@@ -84,7 +93,7 @@ def main():
              "| Crossing | Bench | Row | Limit | Worst | Where | Status |", "|---|---|---|---|---|---|---|"]
     failures = missed = 0
     for corner in CORNERS:
-        for bench, samples in BENCHES:
+        for bench, samples in benches(corner):
             result, out = simulate(config, bench, corner, samples, arguments.j)
             rows = table_rows(out)
             if run_failed(result.returncode, rows):

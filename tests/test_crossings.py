@@ -45,3 +45,21 @@ def test_a_missed_row_is_a_finding_and_a_run_without_a_table_fails():
     assert run.run_failed(1, met)  # non-zero with every row met: something else went wrong
     assert run.run_failed(0, None)
     assert run.run_failed(1, None)
+
+
+def test_the_fast_cold_crossing_runs_the_pattern_and_no_other_does():
+    corner = run.CORNERS["ff_cold_rc_low"]
+    assert (corner["process"], corner["vdd"], corner["temp"], corner["res"], corner["cap"]) == ("ff", 1.98, 0, "low", "low")
+    assert run.benches("ff_cold_rc_low") == run.BENCHES + [("pattern", 0)]
+    for name in run.CORNERS:
+        if name != "ff_cold_rc_low":
+            assert run.benches(name) == run.BENCHES, name
+    assert set(run.MACRO_BENCHES) <= set(run.CORNERS)
+
+
+def test_the_configuration_holds_every_crossing(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "OUT", tmp_path)
+    text = run.configuration().read_text()
+    for name in run.CORNERS:
+        assert f'name = "{name}"' in text
+    assert 'name = "ff_cold_rc_low"\nprocess = "ff"\nvdd = 1.98\ntemp = 0\nres = "low"\ncap = "low"' in text
