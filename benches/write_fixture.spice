@@ -24,8 +24,8 @@ xwd wdata ck wd vdd vss dff
 * CONTROL AND DECODER
 xwctl ck we_q wwl_any wp wz_en vdd vss write_ctrl
 * The read port idles: re_q and sae low, so the bitlines stay precharged.
-xrctl ck vss vss pch_b rp vdd vss read_ctrl
-xwires sae pch_b pch_far wz_en vss control_wires
+xrctl ck vss vss pch_b rp vdd vss wzr read_ctrl
+xwires sae pch_b pch_far wz_en wzr vss control_wires
 vsae sae 0 0
 xwdec wp wa0 wa1 wa2 wa3
 + ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15

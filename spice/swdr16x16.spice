@@ -41,10 +41,10 @@ xra3 raddr3 ck ra3 vdd vss dff
 
 * CONTROL
 xwctl ck we_q wwl_any wp wz_en vdd vss write_ctrl
-xrctl ck re_q sae pch_b rp vdd vss read_ctrl
+xrctl ck re_q sae pch_b rp vdd vss wzr read_ctrl
 xren pch_far sae rwl_off vdd vss read_enable
 xrep rp pch_far trim0 trim1 trim2 sae vdd vss replica_timer
-xwires sae pch_b pch_far wz_en vss control_wires
+xwires sae pch_b pch_far wz_en wzr vss control_wires
 
 * DECODERS
 xwdec wp wa0 wa1 wa2 wa3
