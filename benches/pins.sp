@@ -60,7 +60,7 @@ xload19 0 ck load19 vdd 0 dff
 xload20 0 ck load20 vdd 0 dff
 xload21 0 ck load21 vdd 0 dff
 xload22 0 ck load22 vdd 0 dff
-xwctl ck 0 0 wp wz_en vdd 0 write_ctrl
+xwctl ck 0 0 wp wz_en vdd 0 0 write_ctrl
 xrctl ck 0 0 pch_b rp vdd 0 wzr read_ctrl
 cck ck 0 30f
 

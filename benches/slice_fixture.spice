@@ -47,7 +47,7 @@ xwd wdata ck wd vdd vss dff
 * CONTROL
 * re and we are held high: both ports act in every cycle.
 xrctl ck vdd sae pch_b rp vdd vss wzr read_ctrl
-xwctl ck vdd wwl_any wp wz_en vdd vss write_ctrl
+xwctl ck vdd wwl_any wp wz_en vdd vss pch_far write_ctrl
 xren pch_far sae rwl_off vdd vss read_enable
 xrep rp pch_far trim0 trim1 trim2 sae vdd vss replica_timer
 xwires sae pch_b pch_far wz_en wzr vss control_wires

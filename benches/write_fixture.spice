@@ -22,7 +22,7 @@ xwa3 waddr3 ck wa3 vdd vss dff
 xwd wdata ck wd vdd vss dff
 
 * CONTROL AND DECODER
-xwctl ck we_q wwl_any wp wz_en vdd vss write_ctrl
+xwctl ck we_q wwl_any wp wz_en vdd vss pch_far write_ctrl
 * The read port idles: re_q and sae low, so the bitlines stay precharged.
 xrctl ck vss vss pch_b rp vdd vss wzr read_ctrl
 xwires sae pch_b pch_far wz_en wzr vss control_wires

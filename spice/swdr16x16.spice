@@ -40,7 +40,7 @@ xra2 raddr2 ck ra2 vdd vss dff
 xra3 raddr3 ck ra3 vdd vss dff
 
 * CONTROL
-xwctl ck we_q wwl_any wp wz_en vdd vss write_ctrl
+xwctl ck we_q wwl_any wp wz_en vdd vss pch_far write_ctrl
 xrctl ck re_q sae pch_b rp vdd vss wzr read_ctrl
 xren pch_far sae rwl_off vdd vss read_enable
 xrep rp pch_far trim0 trim1 trim2 sae vdd vss replica_timer
