@@ -303,150 +303,172 @@ C {sky130_fd_pr/pfet_01v8.sym} 6600 -200 0 0 {name=M71 W=1.68 L=0.15 nf=1 mult=1
 T {pch_b holds the replica low through the window} 6640 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 6620 -230 0 0 {name=l353 lab=r3}
 C {lab_pin.sym} 6580 -200 0 0 {name=l354 lab=pch_b}
-C {lab_pin.sym} 6620 -170 0 0 {name=l355 lab=wr_en_b}
+C {lab_pin.sym} 6620 -170 0 0 {name=l355 lab=r5}
 C {lab_pin.sym} 6620 -200 0 0 {name=l356 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 -500 0 0 {name=M99 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {on: in place of the write's pch_far and we_q pair} 6640 -550 0 0 0.15 0.15 {}
+C {lab_pin.sym} 6620 -530 0 0 {name=l357 lab=r5}
+C {lab_pin.sym} 6580 -500 0 0 {name=l358 lab=vss}
+C {lab_pin.sym} 6620 -470 0 0 {name=l359 lab=wr_en_b}
+C {lab_pin.sym} 6620 -500 0 0 {name=l360 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 6800 -500 0 0 {name=M100 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6820 -530 0 0 {name=l361 lab=r5}
+C {lab_pin.sym} 6780 -500 0 0 {name=l362 lab=vss}
+C {lab_pin.sym} 6820 -470 0 0 {name=l363 lab=wr_en_b}
+C {lab_pin.sym} 6820 -500 0 0 {name=l364 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 6600 500 0 0 {name=M101 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {off, as drain load} 6640 540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 6620 470 0 0 {name=l365 lab=wr_en_b}
+C {lab_pin.sym} 6580 500 0 0 {name=l366 lab=vss}
+C {lab_pin.sym} 6620 530 0 0 {name=l367 lab=r6}
+C {lab_pin.sym} 6620 500 0 0 {name=l368 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 500 0 0 {name=M102 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6820 470 0 0 {name=l369 lab=r6}
+C {lab_pin.sym} 6780 500 0 0 {name=l370 lab=vss}
+C {lab_pin.sym} 6820 530 0 0 {name=l371 lab=vss}
+C {lab_pin.sym} 6820 500 0 0 {name=l372 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 200 0 0 {name=M72 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6420 170 0 0 {name=l357 lab=wr_en_b}
-C {lab_pin.sym} 6380 200 0 0 {name=l358 lab=wr}
-C {lab_pin.sym} 6420 230 0 0 {name=l359 lab=vss}
-C {lab_pin.sym} 6420 200 0 0 {name=l360 lab=vss}
+C {lab_pin.sym} 6420 170 0 0 {name=l373 lab=wr_en_b}
+C {lab_pin.sym} 6380 200 0 0 {name=l374 lab=wr}
+C {lab_pin.sym} 6420 230 0 0 {name=l375 lab=vss}
+C {lab_pin.sym} 6420 200 0 0 {name=l376 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 6600 200 0 0 {name=M73 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6620 170 0 0 {name=l361 lab=wr_en_b}
-C {lab_pin.sym} 6580 200 0 0 {name=l362 lab=pch_b}
-C {lab_pin.sym} 6620 230 0 0 {name=l363 lab=vss}
-C {lab_pin.sym} 6620 200 0 0 {name=l364 lab=vss}
+C {lab_pin.sym} 6620 170 0 0 {name=l377 lab=wr_en_b}
+C {lab_pin.sym} 6580 200 0 0 {name=l378 lab=pch_b}
+C {lab_pin.sym} 6620 230 0 0 {name=l379 lab=vss}
+C {lab_pin.sym} 6620 200 0 0 {name=l380 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 6800 -200 0 0 {name=M74 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {gate load: the rest of a quarter enable driver} 6840 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 6820 -230 0 0 {name=l365 lab=vdd}
-C {lab_pin.sym} 6780 -200 0 0 {name=l366 lab=wr_en_b}
-C {lab_pin.sym} 6820 -170 0 0 {name=l367 lab=vdd}
-C {lab_pin.sym} 6820 -200 0 0 {name=l368 lab=vdd}
+C {lab_pin.sym} 6820 -230 0 0 {name=l381 lab=vdd}
+C {lab_pin.sym} 6780 -200 0 0 {name=l382 lab=wr_en_b}
+C {lab_pin.sym} 6820 -170 0 0 {name=l383 lab=vdd}
+C {lab_pin.sym} 6820 -200 0 0 {name=l384 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 6800 200 0 0 {name=M75 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6820 170 0 0 {name=l369 lab=vss}
-C {lab_pin.sym} 6780 200 0 0 {name=l370 lab=wr_en_b}
-C {lab_pin.sym} 6820 230 0 0 {name=l371 lab=vss}
-C {lab_pin.sym} 6820 200 0 0 {name=l372 lab=vss}
+C {lab_pin.sym} 6820 170 0 0 {name=l385 lab=vss}
+C {lab_pin.sym} 6780 200 0 0 {name=l386 lab=wr_en_b}
+C {lab_pin.sym} 6820 230 0 0 {name=l387 lab=vss}
+C {lab_pin.sym} 6820 200 0 0 {name=l388 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 7200 -200 0 0 {name=M76 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {a quarter of the WZ enable driver} 7240 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 7220 -230 0 0 {name=l373 lab=vdd}
-C {lab_pin.sym} 7180 -200 0 0 {name=l374 lab=wr_en_b}
-C {lab_pin.sym} 7220 -170 0 0 {name=l375 lab=wr_en}
-C {lab_pin.sym} 7220 -200 0 0 {name=l376 lab=vdd}
+C {lab_pin.sym} 7220 -230 0 0 {name=l389 lab=vdd}
+C {lab_pin.sym} 7180 -200 0 0 {name=l390 lab=wr_en_b}
+C {lab_pin.sym} 7220 -170 0 0 {name=l391 lab=wr_en}
+C {lab_pin.sym} 7220 -200 0 0 {name=l392 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 7200 200 0 0 {name=M77 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7220 170 0 0 {name=l377 lab=wr_en}
-C {lab_pin.sym} 7180 200 0 0 {name=l378 lab=wr_en_b}
-C {lab_pin.sym} 7220 230 0 0 {name=l379 lab=vss}
-C {lab_pin.sym} 7220 200 0 0 {name=l380 lab=vss}
+C {lab_pin.sym} 7220 170 0 0 {name=l393 lab=wr_en}
+C {lab_pin.sym} 7180 200 0 0 {name=l394 lab=wr_en_b}
+C {lab_pin.sym} 7220 230 0 0 {name=l395 lab=vss}
+C {lab_pin.sym} 7220 200 0 0 {name=l396 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 7400 -200 0 0 {name=M78 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {gate load: three WZ drivers and a quarter of the wz_en wire} 7440 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 7420 -230 0 0 {name=l381 lab=vdd}
-C {lab_pin.sym} 7380 -200 0 0 {name=l382 lab=wr_en}
-C {lab_pin.sym} 7420 -170 0 0 {name=l383 lab=vdd}
-C {lab_pin.sym} 7420 -200 0 0 {name=l384 lab=vdd}
+C {lab_pin.sym} 7420 -230 0 0 {name=l397 lab=vdd}
+C {lab_pin.sym} 7380 -200 0 0 {name=l398 lab=wr_en}
+C {lab_pin.sym} 7420 -170 0 0 {name=l399 lab=vdd}
+C {lab_pin.sym} 7420 -200 0 0 {name=l400 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 7400 200 0 0 {name=M79 W=3.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7420 170 0 0 {name=l385 lab=vss}
-C {lab_pin.sym} 7380 200 0 0 {name=l386 lab=wr_en}
-C {lab_pin.sym} 7420 230 0 0 {name=l387 lab=vss}
-C {lab_pin.sym} 7420 200 0 0 {name=l388 lab=vss}
+C {lab_pin.sym} 7420 170 0 0 {name=l401 lab=vss}
+C {lab_pin.sym} 7380 200 0 0 {name=l402 lab=wr_en}
+C {lab_pin.sym} 7420 230 0 0 {name=l403 lab=vss}
+C {lab_pin.sym} 7420 200 0 0 {name=l404 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 7800 -200 0 0 {name=M80 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {copy of wz_driver, data held at 1} 7840 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 7820 -230 0 0 {name=l389 lab=vdd}
-C {lab_pin.sym} 7780 -200 0 0 {name=l390 lab=vdd}
-C {lab_pin.sym} 7820 -170 0 0 {name=l391 lab=wr_pull_b}
-C {lab_pin.sym} 7820 -200 0 0 {name=l392 lab=vdd}
+C {lab_pin.sym} 7820 -230 0 0 {name=l405 lab=vdd}
+C {lab_pin.sym} 7780 -200 0 0 {name=l406 lab=vdd}
+C {lab_pin.sym} 7820 -170 0 0 {name=l407 lab=wr_pull_b}
+C {lab_pin.sym} 7820 -200 0 0 {name=l408 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 8000 -200 0 0 {name=M81 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8020 -230 0 0 {name=l393 lab=vdd}
-C {lab_pin.sym} 7980 -200 0 0 {name=l394 lab=wr_en}
-C {lab_pin.sym} 8020 -170 0 0 {name=l395 lab=wr_pull_b}
-C {lab_pin.sym} 8020 -200 0 0 {name=l396 lab=vdd}
+C {lab_pin.sym} 8020 -230 0 0 {name=l409 lab=vdd}
+C {lab_pin.sym} 7980 -200 0 0 {name=l410 lab=wr_en}
+C {lab_pin.sym} 8020 -170 0 0 {name=l411 lab=wr_pull_b}
+C {lab_pin.sym} 8020 -200 0 0 {name=l412 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 7800 200 0 0 {name=M82 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7820 170 0 0 {name=l397 lab=wr_pull_b}
-C {lab_pin.sym} 7780 200 0 0 {name=l398 lab=vdd}
-C {lab_pin.sym} 7820 230 0 0 {name=l399 lab=r4}
-C {lab_pin.sym} 7820 200 0 0 {name=l400 lab=vss}
+C {lab_pin.sym} 7820 170 0 0 {name=l413 lab=wr_pull_b}
+C {lab_pin.sym} 7780 200 0 0 {name=l414 lab=vdd}
+C {lab_pin.sym} 7820 230 0 0 {name=l415 lab=r4}
+C {lab_pin.sym} 7820 200 0 0 {name=l416 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 8000 200 0 0 {name=M83 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8020 170 0 0 {name=l401 lab=r4}
-C {lab_pin.sym} 7980 200 0 0 {name=l402 lab=wr_en}
-C {lab_pin.sym} 8020 230 0 0 {name=l403 lab=vss}
-C {lab_pin.sym} 8020 200 0 0 {name=l404 lab=vss}
+C {lab_pin.sym} 8020 170 0 0 {name=l417 lab=r4}
+C {lab_pin.sym} 7980 200 0 0 {name=l418 lab=wr_en}
+C {lab_pin.sym} 8020 230 0 0 {name=l419 lab=vss}
+C {lab_pin.sym} 8020 200 0 0 {name=l420 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 8200 -200 0 0 {name=M84 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8220 -230 0 0 {name=l405 lab=vdd}
-C {lab_pin.sym} 8180 -200 0 0 {name=l406 lab=wr_pull_b}
-C {lab_pin.sym} 8220 -170 0 0 {name=l407 lab=wr_pull}
-C {lab_pin.sym} 8220 -200 0 0 {name=l408 lab=vdd}
+C {lab_pin.sym} 8220 -230 0 0 {name=l421 lab=vdd}
+C {lab_pin.sym} 8180 -200 0 0 {name=l422 lab=wr_pull_b}
+C {lab_pin.sym} 8220 -170 0 0 {name=l423 lab=wr_pull}
+C {lab_pin.sym} 8220 -200 0 0 {name=l424 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 8200 200 0 0 {name=M85 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8220 170 0 0 {name=l409 lab=wr_pull}
-C {lab_pin.sym} 8180 200 0 0 {name=l410 lab=wr_pull_b}
-C {lab_pin.sym} 8220 230 0 0 {name=l411 lab=vss}
-C {lab_pin.sym} 8220 200 0 0 {name=l412 lab=vss}
+C {lab_pin.sym} 8220 170 0 0 {name=l425 lab=wr_pull}
+C {lab_pin.sym} 8180 200 0 0 {name=l426 lab=wr_pull_b}
+C {lab_pin.sym} 8220 230 0 0 {name=l427 lab=vss}
+C {lab_pin.sym} 8220 200 0 0 {name=l428 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 8400 -200 0 0 {name=M86 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {replica WZ restore} 8440 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 8420 -230 0 0 {name=l413 lab=vdd}
-C {lab_pin.sym} 8380 -200 0 0 {name=l414 lab=wr_pull}
-C {lab_pin.sym} 8420 -170 0 0 {name=l415 lab=wzr}
-C {lab_pin.sym} 8420 -200 0 0 {name=l416 lab=vdd}
+C {lab_pin.sym} 8420 -230 0 0 {name=l429 lab=vdd}
+C {lab_pin.sym} 8380 -200 0 0 {name=l430 lab=wr_pull}
+C {lab_pin.sym} 8420 -170 0 0 {name=l431 lab=wzr}
+C {lab_pin.sym} 8420 -200 0 0 {name=l432 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 8400 200 0 0 {name=M87 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {replica WZ pull-down, as in wz_driver} 8440 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 8420 170 0 0 {name=l417 lab=wzr}
-C {lab_pin.sym} 8380 200 0 0 {name=l418 lab=wr_pull}
-C {lab_pin.sym} 8420 230 0 0 {name=l419 lab=vss}
-C {lab_pin.sym} 8420 200 0 0 {name=l420 lab=vss}
+C {lab_pin.sym} 8420 170 0 0 {name=l433 lab=wzr}
+C {lab_pin.sym} 8380 200 0 0 {name=l434 lab=wr_pull}
+C {lab_pin.sym} 8420 230 0 0 {name=l435 lab=vss}
+C {lab_pin.sym} 8420 200 0 0 {name=l436 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 8600 200 0 0 {name=M88 W=20.16 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {off: the junctions of sixteen cells' N4 on WZ} 8640 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 8620 170 0 0 {name=l421 lab=wzr}
-C {lab_pin.sym} 8580 200 0 0 {name=l422 lab=vss}
-C {lab_pin.sym} 8620 230 0 0 {name=l423 lab=vss}
-C {lab_pin.sym} 8620 200 0 0 {name=l424 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 8800 -200 0 0 {name=M89 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {weak: switches only once the replica WZ is near vss} 8840 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 8820 -230 0 0 {name=l425 lab=vdd}
-C {lab_pin.sym} 8780 -200 0 0 {name=l426 lab=wzr}
-C {lab_pin.sym} 8820 -170 0 0 {name=l427 lab=wr_low}
-C {lab_pin.sym} 8820 -200 0 0 {name=l428 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 8800 200 0 0 {name=M90 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8820 170 0 0 {name=l429 lab=wr_low}
-C {lab_pin.sym} 8780 200 0 0 {name=l430 lab=wzr}
-C {lab_pin.sym} 8820 230 0 0 {name=l431 lab=vss}
-C {lab_pin.sym} 8820 200 0 0 {name=l432 lab=vss}
+C {lab_pin.sym} 8620 170 0 0 {name=l437 lab=wzr}
+C {lab_pin.sym} 8580 200 0 0 {name=l438 lab=vss}
+C {lab_pin.sym} 8620 230 0 0 {name=l439 lab=vss}
+C {lab_pin.sym} 8620 200 0 0 {name=l440 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 -200 0 0 {name=M89 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switches near half supply; the release stages after it cover the rest of the fall} 8840 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 8820 -230 0 0 {name=l441 lab=vdd}
+C {lab_pin.sym} 8780 -200 0 0 {name=l442 lab=wzr}
+C {lab_pin.sym} 8820 -170 0 0 {name=l443 lab=wr_low}
+C {lab_pin.sym} 8820 -200 0 0 {name=l444 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 200 0 0 {name=M90 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8820 170 0 0 {name=l445 lab=wr_low}
+C {lab_pin.sym} 8780 200 0 0 {name=l446 lab=wzr}
+C {lab_pin.sym} 8820 230 0 0 {name=l447 lab=vss}
+C {lab_pin.sym} 8820 200 0 0 {name=l448 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 9000 -200 0 0 {name=M95 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 9020 -230 0 0 {name=l433 lab=vdd}
-C {lab_pin.sym} 8980 -200 0 0 {name=l434 lab=wr_low}
-C {lab_pin.sym} 9020 -170 0 0 {name=l435 lab=wr_high}
-C {lab_pin.sym} 9020 -200 0 0 {name=l436 lab=vdd}
+C {lab_pin.sym} 9020 -230 0 0 {name=l449 lab=vdd}
+C {lab_pin.sym} 8980 -200 0 0 {name=l450 lab=wr_low}
+C {lab_pin.sym} 9020 -170 0 0 {name=l451 lab=wr_high}
+C {lab_pin.sym} 9020 -200 0 0 {name=l452 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 9000 200 0 0 {name=M96 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 9020 170 0 0 {name=l437 lab=wr_high}
-C {lab_pin.sym} 8980 200 0 0 {name=l438 lab=wr_low}
-C {lab_pin.sym} 9020 230 0 0 {name=l439 lab=vss}
-C {lab_pin.sym} 9020 200 0 0 {name=l440 lab=vss}
+C {lab_pin.sym} 9020 170 0 0 {name=l453 lab=wr_high}
+C {lab_pin.sym} 8980 200 0 0 {name=l454 lab=wr_low}
+C {lab_pin.sym} 9020 230 0 0 {name=l455 lab=vss}
+C {lab_pin.sym} 9020 200 0 0 {name=l456 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 9200 -200 0 0 {name=M97 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives M47 and M48} 9240 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 9220 -230 0 0 {name=l441 lab=vdd}
-C {lab_pin.sym} 9180 -200 0 0 {name=l442 lab=wr_high}
-C {lab_pin.sym} 9220 -170 0 0 {name=l443 lab=wz_ok}
-C {lab_pin.sym} 9220 -200 0 0 {name=l444 lab=vdd}
+C {lab_pin.sym} 9220 -230 0 0 {name=l457 lab=vdd}
+C {lab_pin.sym} 9180 -200 0 0 {name=l458 lab=wr_high}
+C {lab_pin.sym} 9220 -170 0 0 {name=l459 lab=wz_ok}
+C {lab_pin.sym} 9220 -200 0 0 {name=l460 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 9200 200 0 0 {name=M98 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 9220 170 0 0 {name=l445 lab=wz_ok}
-C {lab_pin.sym} 9180 200 0 0 {name=l446 lab=wr_high}
-C {lab_pin.sym} 9220 230 0 0 {name=l447 lab=vss}
-C {lab_pin.sym} 9220 200 0 0 {name=l448 lab=vss}
+C {lab_pin.sym} 9220 170 0 0 {name=l461 lab=wz_ok}
+C {lab_pin.sym} 9180 200 0 0 {name=l462 lab=wr_high}
+C {lab_pin.sym} 9220 230 0 0 {name=l463 lab=vss}
+C {lab_pin.sym} 9220 200 0 0 {name=l464 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 -200 0 0 {name=M91 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {long: copy of write_ctrl's ck_late delay} 4840 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 4820 -230 0 0 {name=l449 lab=vdd}
-C {lab_pin.sym} 4780 -200 0 0 {name=l450 lab=ck}
-C {lab_pin.sym} 4820 -170 0 0 {name=l451 lab=wr_d1}
-C {lab_pin.sym} 4820 -200 0 0 {name=l452 lab=vdd}
+C {lab_pin.sym} 4820 -230 0 0 {name=l465 lab=vdd}
+C {lab_pin.sym} 4780 -200 0 0 {name=l466 lab=ck}
+C {lab_pin.sym} 4820 -170 0 0 {name=l467 lab=wr_d1}
+C {lab_pin.sym} 4820 -200 0 0 {name=l468 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 200 0 0 {name=M92 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4820 170 0 0 {name=l453 lab=wr_d1}
-C {lab_pin.sym} 4780 200 0 0 {name=l454 lab=ck}
-C {lab_pin.sym} 4820 230 0 0 {name=l455 lab=vss}
-C {lab_pin.sym} 4820 200 0 0 {name=l456 lab=vss}
+C {lab_pin.sym} 4820 170 0 0 {name=l469 lab=wr_d1}
+C {lab_pin.sym} 4780 200 0 0 {name=l470 lab=ck}
+C {lab_pin.sym} 4820 230 0 0 {name=l471 lab=vss}
+C {lab_pin.sym} 4820 200 0 0 {name=l472 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 -200 0 0 {name=M93 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5020 -230 0 0 {name=l457 lab=vdd}
-C {lab_pin.sym} 4980 -200 0 0 {name=l458 lab=wr_d1}
-C {lab_pin.sym} 5020 -170 0 0 {name=l459 lab=wr_late}
-C {lab_pin.sym} 5020 -200 0 0 {name=l460 lab=vdd}
+C {lab_pin.sym} 5020 -230 0 0 {name=l473 lab=vdd}
+C {lab_pin.sym} 4980 -200 0 0 {name=l474 lab=wr_d1}
+C {lab_pin.sym} 5020 -170 0 0 {name=l475 lab=wr_late}
+C {lab_pin.sym} 5020 -200 0 0 {name=l476 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 5000 200 0 0 {name=M94 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5020 170 0 0 {name=l461 lab=wr_late}
-C {lab_pin.sym} 4980 200 0 0 {name=l462 lab=wr_d1}
-C {lab_pin.sym} 5020 230 0 0 {name=l463 lab=vss}
-C {lab_pin.sym} 5020 200 0 0 {name=l464 lab=vss}
+C {lab_pin.sym} 5020 170 0 0 {name=l477 lab=wr_late}
+C {lab_pin.sym} 4980 200 0 0 {name=l478 lab=wr_d1}
+C {lab_pin.sym} 5020 230 0 0 {name=l479 lab=vss}
+C {lab_pin.sym} 5020 200 0 0 {name=l480 lab=vss}
