@@ -51,10 +51,19 @@ clock-to-output) the write pulse enters the a1/a0 predecoder, so a stale address
 row WS falls first. Each WWL driver is enabled from the far end of its own WS line, and WS cannot return high until
 the far end of WWL is low. WZ of every column that writes a 1 falls as soon as the write pulse starts, and it is
 restored only after an OR of the sixteen far-end WWLs is low, so a written 1 cannot be written back to 0 by an early
-WZ.
+WZ. It is also held low until the far end of `pch_b` has fallen, so that WZ is not restored while the bitlines
+float.
 
-The read pulse starts two long-channel stages after `ck_late`, after WZ of written 1s is low, and releases the
-precharge through a NOR and one driver stage. The read decoder selects the row in parallel, but the sixteen RWL
+The read pulse starts two long-channel stages after `ck_late` and releases the precharge through a gate and one
+driver stage. That gate also waits for `wz_ok`, from a replica of a column's WZ fall inside the read control: copies
+of `ck_late`, the write pulse gate and the WZ enable gate, a half-size write pulse driver and a quarter-size enable
+driver with matching gate loads, a copy of the WZ driver, and a line with the junctions of sixteen cells and the
+column's extracted WZ wiring (24.6 fF). The replica fires in every cycle, whether or not a word is written, and
+`pch_b` holds it low until the precharge returns. Because the replica is built from the same devices as the write
+path, WZ of written 1s settles before the bitlines float at every corner, where a fixed delay chain tracks the write
+path at some corners only.
+
+The read decoder selects the row in parallel, but the sixteen RWL
 drivers are held off by `read_enable` until the far end of `pch_b`, brought back from the last column, has risen. The
 replica wordline starts from a NAND of the read pulse and the same far end, so the replica and the array wait for the
 same release. The replica bitline (RBLR) is a column of sixteen replica cells, all storing the slower read state and
@@ -79,8 +88,8 @@ mirrored about the column's centre line, and rbl and rblb carry 16.0 fF of wirin
 DRC deck, Magic's full rules and LVS in `signoff/swdr_column.toml`, and a slip in the cell script (N4's via on the vss
 shield track, `tests/faults/n4_via_on_shield.patch`) fails its LVS. The extraction is capacitance only. What stays
 estimated in `spice/` is the resistance of the row lines across the array (88 um of metal 3), the control lines from
-the control block to the first column and the return of pch_b, the predecode lines, and the replica timer's own
-wordline and bitline wires, which are not drawn.
+the control block to the first column and the return of pch_b, the predecode lines, the replica timer's own
+wordline and bitline wires, and the wiring of the read control's WZ replica line, which are not drawn.
 
 ## Model and test-mode sequencer
 
@@ -191,9 +200,10 @@ Code 0 passes the 45 mV pass rule at every corner, so the sequencer picks code 1
 in `trim/codes.spice`. The closest case is ff, where the fitted 55 mV lies 10 mV above the rule (the fit's worst residual
 there is 0.129 step). A die whose code 0 fails at ff picks code 2 instead, which the model gives 263 mV and 1.71 ns.
 
-`make crossings` runs the block benches at six crossings of process, supply, temperature and passives (slow and
-cold, fast and hot at 1.62 V, the skewed processes at the other temperature, and high or low RC against fast or slow
-transistors). The table, failures included, is in doc/crossings.md. The first run after the RWL inhibit driver was
+`make crossings` runs the block benches at seven crossings of process, supply, temperature and passives (slow and
+cold, fast and hot at 1.62 V, the skewed processes at the other temperature, high or low RC against fast or slow
+transistors, and fast at 1.98 V and 0 C with low RC). At the last it also runs the pattern bench, because there the
+read window opens soonest after the WZ fall (row wz_window). The table, failures included, is in doc/crossings.md. The first run after the RWL inhibit driver was
 resized (commit f56a8fd) missed pch_rwl_margin at ff with high RC: 28.8 ps against 30 ps
 (doc/notes/pch-rwl-margin-high-rc.md). After the fix, `make crossings` on commit 6b653d2 (about 47 minutes of wall
 time on four cores) held every row at every crossing with no failed run: pch_rwl_margin at least 35.1 ps (ff with
