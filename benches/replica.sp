@@ -26,8 +26,8 @@ xclk clk ck vdd vss clk_buf
 
 * READ CONTROL
 * re is held high, so both cycles read.
-xrctl ck vdd sae pch_b rp vdd vss read_ctrl
-xwires sae pch_b pch_far vss vss control_wires
+xrctl ck vdd sae pch_b rp vdd vss wzr read_ctrl
+xwires sae pch_b pch_far vss wzr vss control_wires
 xren pch_far sae rwl_off vdd vss read_enable
 
 * REPLICA TIMER

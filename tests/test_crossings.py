@@ -62,3 +62,21 @@ def test_scale_capacitors_refuses_a_garbled_capacitor():
         run.scale_capacitors("C1 a b 2f\n", 1.15)
     with pytest.raises(ValueError, match="unreadable capacitor"):
         run.scale_capacitors("C1 a\n", 0.85)
+
+
+def test_the_fast_cold_crossing_runs_the_pattern_and_no_other_does():
+    corner = run.CORNERS["ff_cold_rc_low"]
+    assert (corner["process"], corner["vdd"], corner["temp"], corner["res"], corner["cap"]) == ("ff", 1.98, 0, "low", "low")
+    assert run.benches("ff_cold_rc_low") == run.BENCHES + [("pattern", 0)]
+    for name in run.CORNERS:
+        if name != "ff_cold_rc_low":
+            assert run.benches(name) == run.BENCHES, name
+    assert set(run.MACRO_BENCHES) <= set(run.CORNERS)
+
+
+def test_the_configuration_holds_every_crossing(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "OUT", tmp_path)
+    text = run.configuration().read_text()
+    for name in run.CORNERS:
+        assert f'name = "{name}"' in text
+    assert 'name = "ff_cold_rc_low"\nprocess = "ff"\nvdd = 1.98\ntemp = 0\nres = "low"\ncap = "low"' in text
