@@ -252,6 +252,17 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
        the product's read timing, the middle column of the drawn piece loses or gains at most 8.0 mV (ff, left
        neighbour's WZ).
      - wz_in_window and wz_in_window_reads (wz_coupling bench, five corners); swdr_column LVS and column_function.
+   * - V2
+     - wz_window at ff, 1.98 V, 0 C, RC low gave 85.9 ps against 100 ps, taken at half supply at the control block.
+       Taken where it acts (WZ between 10 % and 90 % against pch_b passing vdd - |Vtp|) it was 75.7 ps there and
+       88.5 ps at ss.
+     - High
+     - The gap is measured where it acts, with |Vtp| from a copy of the precharge PMOS at the corner. The precharge
+       release waits for a replica of a column's WZ fall built from copies of the write path (read_ctrl), and in a
+       write WZ is held until the far end of pch_b has fallen (write_ctrl). On the column extraction: 162.8 ps at
+       the fast cold crossing, 216.8 ps at ss, 190.9 ps at ff (doc/notes/wz-window-float-point.md). The replica
+       line is sized for the array's 37.2 fF of WZ.
+     - pattern (wz_window, five corners); make crossings (ff_cold_rc_low runs the pattern).
    * - V3
      - Neighbouring columns were not simulated. Two drawn columns side by side give C(col0.rblb, col1.rbl) = 2.8 fF,
        and the edge columns have one neighbour where the others have two.
