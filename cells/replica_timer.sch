@@ -216,8 +216,8 @@ C {lab_pin.sym} 1580 2100 0 0 {name=l278 lab=unit2}
 C {lab_pin.sym} 1620 2130 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 1620 2100 0 0 {name=l280 lab=vss}
 T {DETECTOR AND SAE DRIVER} 0 2260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MX1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {strong, trips with RBLR near 0.7 V} 40 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MX1 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {strong against the weak pull-down, so detect rises early in RBLR's fall; 8 um fires sae 48 ps sooner than 4 um at ss code 1} 40 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2370 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} -20 2400 0 0 {name=l282 lab=rblr_near}
 C {lab_pin.sym} 20 2430 0 0 {name=l283 lab=detect}
