@@ -156,12 +156,20 @@ ff (85 C, 1.98 V) is the leakiest; sf, also at 85 C, runs at 1.62 V.
 
 ## Layout
 
-The drawn column is 5.52 um wide and 70.98 um tall (391.8 um2): sixteen 5.52 by 2.52 um cells, the read precharge,
-the sense amplifier and the WZ driver. It passes the kit's KLayout DRC deck, whose antenna rules are not run, Magic's
-full rules and LVS. Sixteen
-columns abut at a pitch of 5.52 um. The decoders and control are not drawn yet.
+The drawn array is 92.52 um wide and 70.98 um tall (6567 um2): sixteen columns of 5.52 um, each with sixteen 5.52
+by 2.52 um cells, the read precharge, the sense amplifier and the WZ driver, and at each edge a dummy bitline track
+and vdd and vss straps. A vss track runs on every boundary between columns. The array passes the kit's KLayout DRC
+deck, whose antenna rules are not run, Magic's full rules and LVS with vdd and vss each one net. The row drivers,
+decoders, replica timer and control are not drawn yet.
 
-![drawn column](column.png)
+| Coupling in the extracted array | fF |
+|---|---|
+| own WZ into rbl, into rblb | 1.611, 1.621 |
+| left neighbour's WZ into rbl, right neighbour's into rblb | 0.080, 0.000 |
+| neighbour's rblb into rbl | 0.80 |
+| rbl, rblb of an inner column, total | 19.17, 19.24 |
+
+![drawn array](array.png)
 
 ![read at code 1](read.png)
 
@@ -173,5 +181,8 @@ run of the model bench at tt in the CI run of commit fc5f527 (column slice and w
 - A whole-macro run peaks at 3.70 GB (the March replay at ss: the macro as schematics with the drawn column extracted) against our own
   budget of 2 GB. The kit's devices cost 0.76 MB each in ngspice, so the budget is out of reach for a macro of about
   4,100 devices; it stays unmet.
-- The decoders, control and periphery outside the column are not drawn, so every "extracted" figure holds the drawn
-  column only.
+- The decoders, replica timer, control and registers are not drawn, so every "extracted" figure holds the drawn array
+  (or, in the column slice, the drawn three-column piece) with the rest of the macro as schematics and wire
+  estimates. Extracted wiring is nominal at every corner, because the kit's RC corners move only its own passives
+  and our estimates. The metal corners are estimated outside CI on copies of the extraction with the wiring
+  capacitance scaled by 0.85 and 1.15 (doc/crossings.md).
