@@ -123,6 +123,20 @@ def run_failed(returncode, rows):
     return returncode != 0 and not any(status.startswith("missed") for *_, status in rows)
 
 
+def record(lines, label, result, out):
+    """Appends a run's rows to the table under label; returns the failed runs (0 or 1) and the missed rows."""
+    rows = table_rows(out)
+    if run_failed(result.returncode, rows):
+        reason = (result.stderr.strip().splitlines() or ["no table"])[-1]
+        lines.append(f"| {label} | (run failed) | | | | {reason} |")
+        return 1, 0
+    missed = 0
+    for row, limit, worst, unit, where, _, _, status in rows:
+        lines.append(f"| {label} | {row} | {limit} {unit} | {worst} | {where} | {status} |")
+        missed += status.startswith("missed")
+    return 0, missed
+
+
 def main():
     parser = argparse.ArgumentParser(description="Block benches at the crossings of process, supply, temperature and passives")
     parser.add_argument("-j", type=int, default=4, help="cores for signoff sim")
@@ -138,15 +152,9 @@ def main():
     for corner in CORNERS:
         for bench, samples in benches(corner):
             result, out = simulate(config, bench, corner, samples, arguments.j)
-            rows = table_rows(out)
-            if run_failed(result.returncode, rows):
-                failures += 1
-                reason = (result.stderr.strip().splitlines() or ["no table"])[-1]
-                lines.append(f"| {corner} | {bench} | (run failed) | | | | {reason} |")
-                continue
-            for row, limit, worst, unit, where, _, _, status in rows:
-                lines.append(f"| {corner} | {bench} | {row} | {limit} {unit} | {worst} | {where} | {status} |")
-                missed += status.startswith("missed")
+            failed, found = record(lines, f"{corner} | {bench}", result, out)
+            failures += failed
+            missed += found
             print(f"{bench} {corner}: done", flush=True)
 
     # WIRING
@@ -157,15 +165,9 @@ def main():
         wiring_config = wiring_configuration(name, factor)
         for bench, samples, corner in WIRING_RUNS:
             result, out = simulate(wiring_config, bench, corner, samples, arguments.j, prefix=name)
-            rows = table_rows(out)
-            if run_failed(result.returncode, rows):
-                failures += 1
-                reason = (result.stderr.strip().splitlines() or ["no table"])[-1]
-                lines.append(f"| {factor} | {corner} | {bench} | (run failed) | | | | {reason} |")
-                continue
-            for row, limit, worst, unit, where, _, _, status in rows:
-                lines.append(f"| {factor} | {corner} | {bench} | {row} | {limit} {unit} | {worst} | {where} | {status} |")
-                missed += status.startswith("missed")
+            failed, found = record(lines, f"{factor} | {corner} | {bench}", result, out)
+            failures += failed
+            missed += found
             print(f"{bench} {corner} {name}: done", flush=True)
 
     # TRIM SWEEP

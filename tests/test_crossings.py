@@ -80,3 +80,16 @@ def test_the_configuration_holds_every_crossing(tmp_path, monkeypatch):
     for name in run.CORNERS:
         assert f'name = "{name}"' in text
     assert 'name = "ff_cold_rc_low"\nprocess = "ff"\nvdd = 1.98\ntemp = 0\nres = "low"\ncap = "low"' in text
+
+
+def test_record_counts_missed_rows_and_failed_runs():
+    class Result:
+        def __init__(self, returncode, stderr=""):
+            self.returncode, self.stderr = returncode, stderr
+
+    lines = []
+    assert run.record(lines, "ss_cold | slice", Result(0), ROOT / "tests" / "fixtures" / "crossings_good") == (0, 0)
+    assert len(lines) == 4 and lines[0].startswith("| ss_cold | slice | ")
+    lines = []
+    assert run.record(lines, "1.15 | ff | write", Result(1, "boom\nlast words"), CASES / "no_such_run") == (1, 0)
+    assert lines == ["| 1.15 | ff | write | (run failed) | | | | last words |"]
