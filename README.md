@@ -264,11 +264,12 @@ every check that failed is on the open list, `signoff/pending`, which `make test
 
 ```
 make sim     # the whole macro at tt: checkerboard and its inverse, printing errors, access time and power
-make test    # pytest, then signoff run on signoff/swdr_column.toml and signoff/swdr16x16.toml, then the open list
+make test    # pytest, then signoff run on signoff/swdr_column.toml, swdr_core.toml and swdr16x16.toml, then the open list
 ```
 
-Other targets are `make netlists` (xschem to `build/netlists/`), `make layout` (the column in Magic, to
-`build/layout/column.gds`), `make generated` (regenerates the typed-out SPICE and the bench stimulus and checks that
+Every step of the build prints one line and sends the tool's own output to `build/logs/`. Other targets are `make
+netlists` (xschem to `build/netlists/`), `make layout` (the column, the array and the three-column piece in Magic, to
+`build/layout/`), `make generated` (regenerates the typed-out SPICE and the bench stimulus and checks that
 they match the committed files), `make model-params` (the model bench at each corner, whose fits it copies to
 `model/params/`), `make trim` (the sequencer's pick on those fits, written to `trim/codes.spice`), `make trim-search`
 (the same pick on transistors, into `build/trim/`), `make sequencer` (the sequencer's benches alone), `make
