@@ -165,13 +165,12 @@ with a 5 % derate on cells and nets, and times the routed design at each corner 
 from the sequencer's bench on the ss fit (`benches/march_trace.txt`), and the replay takes its first 36 cycles: the
 up w0 element, the whole up r0,w1 element with each write beside the read of the next word, and the first four reads
 of up r1,w0, then one idle cycle. The checker of the pattern bench holds rdata to a behavioural memory. On commit
-5f9bbd7 (whole macro on transistors with the extracted column, ss, 1.62 V, 0 C) it read 0 errors over 336 bits at
-code 0, the first code the sequencer tries, and at code 1, the committed code, with access 3.13 and 3.20 ns. Each
-run took about 570 s of CPU. Beside it, `make march` runs the schedule that the sequencer avoids, on the same words:
-each word of up r0,w1 read and written in one cycle (`benches/march_same_cycle.sp`, readback with `--same-word
-old`). On commit bb2f758 at ss, both codes read 256 of the 336 bits wrong against the old word: all sixteen such
-reads returned the word being written (0 wrong against the new word, from `swdr.readback.check` run on the same
-waveforms with `same_word="new"`), so a March on that schedule fails at every code.
+0f62c09 (whole macro on transistors with the extracted array, ss, 1.62 V, 0 C, nominal) it read 0 errors over 336
+bits at code 0, the first code the sequencer tries, and at code 1, the committed code, with access 3.40 and 3.45 ns.
+Beside it, `make march` runs the schedule that the sequencer avoids, on the same words: each word of up r0,w1 read
+and written in one cycle (`benches/march_same_cycle.sp`, readback with `--same-word old`). On the same commit both
+codes read 256 of the 336 bits wrong against the old word, because every such read returned the word being written,
+so a March on that schedule fails at every code.
 
 ## Results
 

@@ -42,7 +42,7 @@ follows.
 
 A read and a write of the same word in one cycle are not allowed. The macro does not arbitrate between its ports, so
 the stored word and rdata are undefined after such a cycle (the model drives both to X). The test-mode sequencer never
-issues one. In one run at ss (`make march`, commit bb2f758, schematic macro with the extracted column) all sixteen
+issues one. In one run at ss (`make march`, commit 0f62c09, schematic macro with the extracted array) all sixteen
 such reads returned the word being written, but no part of the macro is designed to make that so.
 
 ## Operating range
@@ -92,9 +92,9 @@ The curves are the model's fits (model bench, column slice with the drawn column
 (`make model-params` on commit 6b653d2) gives 3.49 ns at code 4 and 3.60 ns at code 5, so at ss codes 5 and above
 would exceed 3.5 ns.
 
-The sequencer's March, replayed from its own pins on the whole macro at ss (`make march` on commit 5f9bbd7, extracted
-column, nominal, outside CI; up w0, up r0,w1 with each write beside the next word's read, and four reads of up r1,w0),
-read 0 errors over 336 bits at code 0 and at code 1, with access 3.13 and 3.20 ns.
+The sequencer's March, replayed from its own pins on the whole macro at ss (`make march` on commit 0f62c09, extracted
+array, nominal, outside CI; up w0, up r0,w1 with each write beside the next word's read, and four reads of up r1,w0),
+read 0 errors over 336 bits at code 0 and at code 1, with access 3.40 and 3.45 ns.
 
 ## Results
 
