@@ -227,21 +227,22 @@ Rows of the project's own:
 The planted faults were caught in the same run: the WWL driver enabled from the row select (ws_lead), the swap of trim
 bits 0 and 1 at the replica load (model_fit) and the sequencer without its guard step (sequencer).
 
-The committed model fits (`make model-params` on the circuits of commit 6b653d2, committed as efeec9a; column slice with
-the drawn column and the full rwl_off load, nominal) give the bitline differential at sae for each code, in mV, and the model's read access at code
-1:
+The committed model fits (`make model-params` on commit 0f62c09: the three-column slice from the drawn array, the
+replica with its wire estimates and its restore, nominal) give the bitline differential at sae for each code, in mV,
+and the model's read access at code 1:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Access at 1 (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 69 | 204 | 341 | 483 | 627 | 775 | 926 | 1080 | 2.15 |
-| ss | 74 | 235 | 393 | 549 | 702 | 853 | 1001 | 1147 | 3.16 |
-| ff | 55 | 156 | 263 | 378 | 501 | 630 | 767 | 912 | 1.67 |
-| sf | 60 | 191 | 323 | 456 | 590 | 725 | 862 | 999 | 2.68 |
-| fs | 71 | 182 | 296 | 412 | 530 | 650 | 773 | 898 | 2.61 |
+| tt | 112 | 227 | 348 | 476 | 609 | 749 | 894 | 1046 | 2.31 |
+| ss | 124 | 252 | 381 | 513 | 648 | 784 | 923 | 1064 | 3.39 |
+| ff | 93 | 179 | 273 | 376 | 488 | 609 | 738 | 876 | 1.80 |
+| sf | 101 | 210 | 323 | 440 | 561 | 687 | 817 | 951 | 2.79 |
+| fs | 113 | 212 | 316 | 424 | 536 | 653 | 774 | 900 | 2.82 |
 
 Code 0 passes the 45 mV pass rule at every corner, so the sequencer picks code 1 at every corner, which is the code
-in `trim/codes.spice`. The closest case is ff, where the fitted 55 mV lies 10 mV above the rule (the fit's worst residual
-there is 0.129 step). A die whose code 0 fails at ff picks code 2 instead, which the model gives 263 mV and 1.71 ns.
+in `trim/codes.spice`. The closest case is ff, where code 0 lies 48 mV above the rule. Once the replica bitline carried
+a bitline's wiring, code 0 rose far above the rule and the trim no longer moves with the corner. Read access at ss
+is then set by code 1, so the replica's detector was made stronger (doc/notes/replica-wire-estimates.md).
 
 `make crossings` runs the block benches at seven crossings of process, supply, temperature and passives (slow and
 cold, fast and hot at 1.62 V, the skewed processes at the other temperature, high or low RC against fast or slow

@@ -16,3 +16,11 @@ pch_b to sae at code 0 went from 524 to 599 ps (commit b1ee85a against 8502368),
 216 to 295 mV. The whole-macro pattern at ss gave read access 3.196 ns before and 3.265 ns after, with 0 errors.
 Code 0 now gives 140 to 170 mV on the nominal slice at every corner (commit 9b65d41), well above the 45 mV pass rule,
 so the trim search and the model fits must be redone on these loads.
+
+The estimates were then sized from the drawn array's extraction, where a bitline carries 19.2 fF with its boundary
+tracks and an inner read row 39.8 fF: RBLR 19.2 fF and the replica wordline 42.3 fF. Together with the precharge
+release that waits for the WZ replica, the whole-macro pattern at ss gave read access 3.493 ns against the 3.5 ns
+limit (commit 94551ab, before the detector change, nominal, extracted array). The detector's pull-up MX1 went from 4
+to 8 um, so detect rises earlier in RBLR's fall: the replica bench's delay from the replica wordline to sae at ss
+code 1 fell from 508 to 460 ps, the pattern at ss gave 3.452 ns, and the nominal slice at code 1 still gives 206 mV
+at ss and 144 mV at ff (code 0 92 mV at ff).
