@@ -32,6 +32,10 @@ proc array_vdd_line {k} {
     return [list [expr {$bottom + 0.78}] [expr {$bottom + 1.11}]]
 }
 
+proc span {a b} {
+    return [lsort -real [list $a $b]]
+}
+
 # EDGE
 # side is -1 at the left edge (x0 = 0) and +1 at the right (x0 = the last column's right side).
 # The dummy track stands where the missing neighbour's nearest bitline would be, so that the edge
@@ -43,7 +47,6 @@ proc array_edge {x0 side} {
     set vss_x [expr {$x0 + $side * 1.90}]
     set vdd_end [expr {$x0 + $side * 1.30}]
     set vss_end [expr {$x0 + $side * 2.10}]
-    proc span {a b} {return [lsort -real [list $a $b]]}
 
     periphery::rect met2 [expr {$dummy - 0.10}] $array_y [expr {$dummy + 0.10}] $top_y
     lassign [span $dummy $vdd_x] a b
