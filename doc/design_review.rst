@@ -302,9 +302,9 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
    * - V7
      - After the read_enable change code 0 sat 13 mV above the 45 mV rule at ff_hot_low, against T6's 20 mV.
      - Medium
-     - With the replica's wire loads (V5) and the array's bitlines, code 0 lies 48 to 79 mV above the rule at the
-       five corners (committed model fits, nominal), so no code is within 20 mV of it there. The crossings' sweep
-       is in doc/crossings.md.
+     - With the replica's wire loads (V5) and the array's bitlines, code 0 lies 47 to 74 mV above the rule at the
+       five corners (make trim-search on the circuits of commit 0f62c09, nominal, the worse neighbour pattern), so
+       no code is within 20 mV of it there. The crossings' sweep is in doc/crossings.md.
      - make trim-search and make crossings (nominal sweep over the eight codes at every corner and crossing).
    * - V8
      - The read pass rule was typed in three places (model fit, trim search, plots), and nothing tied it to the
