@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -94,10 +95,18 @@ def wiring_configuration(name, factor):
     return path
 
 
-def simulate(config, bench, corner, samples, cores, extra=(), prefix=""):
+class Kept:
+    """A run made earlier in this build folder, taken as it stands"""
+    returncode = 0
+    stdout = stderr = ""
+
+
+def simulate(config, bench, corner, samples, cores, extra=(), prefix="", keep=False):
     out = OUT / f"{prefix + '_' if prefix else ''}{bench}_{corner}{'_sweep' if extra else ''}"
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--samples", str(samples),
-               "-j", str(cores), "--out", str(out.relative_to(ROOT)), *extra]
+    if keep and not extra and (out / "spec" / "table.md").exists():
+        return Kept(), out
+    command = ["signoff", "sim", os.path.relpath(config, ROOT), bench, "--corner", corner, "--samples", str(samples),
+               "-j", str(cores), "--out", os.path.relpath(out, ROOT), *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return result, out
 
@@ -108,7 +117,7 @@ def table_rows(out):
         return None
     rows = []
     for line in table.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) != 8:
             raise ValueError(f"{table}: unexpected row {line!r}")
         rows.append(cells)
@@ -140,6 +149,8 @@ def record(lines, label, result, out):
 def main():
     parser = argparse.ArgumentParser(description="Block benches at the crossings of process, supply, temperature and passives")
     parser.add_argument("-j", type=int, default=4, help="cores for signoff sim")
+    parser.add_argument("--keep", action="store_true",
+                        help="read the table of a bench run that this build folder already holds instead of running it again")
     arguments = parser.parse_args()
     config = configuration()
 
@@ -151,7 +162,7 @@ def main():
     failures = missed = 0
     for corner in CORNERS:
         for bench, samples in benches(corner):
-            result, out = simulate(config, bench, corner, samples, arguments.j)
+            result, out = simulate(config, bench, corner, samples, arguments.j, keep=arguments.keep)
             failed, found = record(lines, f"{corner} | {bench}", result, out)
             failures += failed
             missed += found
@@ -164,7 +175,7 @@ def main():
     for name, factor in WIRING.items():
         wiring_config = wiring_configuration(name, factor)
         for bench, samples, corner in WIRING_RUNS:
-            result, out = simulate(wiring_config, bench, corner, samples, arguments.j, prefix=name)
+            result, out = simulate(wiring_config, bench, corner, samples, arguments.j, prefix=name, keep=arguments.keep)
             failed, found = record(lines, f"{factor} | {corner} | {bench}", result, out)
             failures += failed
             missed += found

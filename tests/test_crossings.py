@@ -93,3 +93,23 @@ def test_record_counts_missed_rows_and_failed_runs():
     lines = []
     assert run.record(lines, "1.15 | ff | write", Result(1, "boom\nlast words"), CASES / "no_such_run") == (1, 0)
     assert lines == ["| 1.15 | ff | write | (run failed) | | | | last words |"]
+
+
+def test_table_rows_keeps_an_escaped_bar_inside_a_cell():
+    rows = run.table_rows(CASES / "crossings_escaped")
+    assert len(rows) == 1
+    assert rows[0][0] == "Gap to vdd - |Vtp| of the PMOS"
+    assert rows[0][2] == "141.7" and rows[0][7] == "met on the schematic"
+
+
+def test_keep_reads_an_earlier_run_and_runs_a_missing_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "OUT", tmp_path)
+    (tmp_path / "slice_ss_cold" / "spec").mkdir(parents=True)
+    (tmp_path / "slice_ss_cold" / "spec" / "table.md").write_text("| h |\n|---|\n")
+    result, out = run.simulate(ROOT / "signoff" / "swdr16x16.toml", "slice", "ss_cold", 30, 1, keep=True)
+    assert isinstance(result, run.Kept) and out == tmp_path / "slice_ss_cold"
+    calls = []
+    monkeypatch.setattr(run.subprocess, "run", lambda command, **kw: calls.append(command) or run.Kept())
+    run.simulate(ROOT / "signoff" / "swdr16x16.toml", "write", "ss_cold", 0, 1, keep=True)
+    run.simulate(ROOT / "signoff" / "swdr16x16.toml", "slice", "ss_cold", 30, 1, keep=False)
+    assert len(calls) == 2 and calls[0][3] == "write"
