@@ -249,8 +249,8 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - A WZ island beside the rbl track in every cell: C(wz, rbl) 1.611 fF and C(wz, rblb) 1.621 fF in the extracted
        column, rbl and rblb 15.99 and 16.01 fF. WZ grows from 24.6 to 36.7 fF
        (doc/notes/wz-coupling-one-sided.md). With WZ falling while the bitlines float and rising with sae, under
-       the product's read timing, the middle column of the drawn piece loses or gains at most 8.0 mV (ff, left
-       neighbour's WZ).
+       the product's read timing, the middle column of the drawn piece loses or gains at most 7.03 mV (sf, CI run
+       of commit a7e7b44), mostly from the left neighbour's WZ.
      - wz_in_window and wz_in_window_reads (wz_coupling bench, five corners); swdr_column LVS and column_function.
    * - V2
      - wz_window at ff, 1.98 V, 0 C, RC low gave 85.9 ps against 100 ps, taken at half supply at the control block.
@@ -353,7 +353,7 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - Balancing only the column's own WZ within 0.1 fF misses the 10 mV row once the neighbours' WZ is counted.
      - Medium
      - The own WZ is balanced within 0.010 fF. The left neighbour's 0.080 fF into rbl remains, and is the worst case
-       of the WZ coupling bench (8.0 mV at ff, 6.3 to 8.0 mV over the five corners).
+       of the WZ coupling bench (at most 7.03 mV over the five corners, sf, CI run of commit a7e7b44).
      - wz_in_window, five corners.
    * - P5
      - The work order for the drawn core does not fit one session.

@@ -174,55 +174,72 @@ so a March on that schedule fails at every code.
 
 ## Results
 
-Unless a line says otherwise, every figure below is from the CI run of `.ci/run` on a clean clone of commit fc5f527
-(2026-12-25), with the trim at the code in `trim/codes.spice` (code 1 at every corner). Benches that hold a column
-(slice, write, write_mc, wz_energy, pattern, checkerboard, fast, model) simulate the extracted drawn column, with the
-rest of the macro as schematics with wire estimates. signoff's table labels these rows "schematic", because the
-periphery outside the column is not drawn. snm, sa_offset, pins and decoder hold no column and are schematic. Model
-rows compare the fitted real-number model with transistors. Worst is over the five corners, and over the samples where
-a row has them. The full table, with the spread over corners, is `build/signoff/swdr16x16/spec/table.md` of a run.
+Unless a line says otherwise, every figure below is from the CI run of `.ci/run` on a clean clone of commit a7e7b44
+(2026-12-25), with the trim at the code in `trim/codes.spice` (code 1 at every corner). Benches that hold the array
+(pattern, checkerboard, fast, model's read) simulate the extracted drawn array, the slice, the WZ coupling bench and
+the model's code runs the extracted three-column piece, and write, write_mc and wz_energy the extracted column, each
+with the rest of the macro as schematics with wire estimates. signoff's table labels these rows "schematic", because
+the row drivers, replica and control are not drawn. snm, sa_offset, pins and decoder hold no drawn block and are
+schematic. Model rows compare the fitted real-number model with transistors. Worst is over the five corners, and over
+the samples where a row has them. The full table, with the spread over corners, is
+`build/signoff/swdr16x16/spec/table.md` of a run.
 
 | Row | Bench | Limit | Worst | At |
 |---|---|---|---|---|
-| read_access, clk to rdata | pattern | at most 3.5 ns | 3.20 ns | ss |
-| bitline_diff, after trim, 30 samples | slice | at least 100 mV | 130.1 mV | ff sample 11 |
-| bitline_diff_midcode, code 4 (reported) | slice | at least 100 mV | 488.6 mV | ff sample 19 |
+| read_access, clk to rdata | pattern | at most 3.5 ns | 3.452 ns | ss |
+| bitline_diff, after trim, 30 samples | slice | at least 100 mV | 133.6 mV | ff sample 4 |
+| bitline_diff_midcode, code 4 (reported) | slice | at least 100 mV | 403.4 mV | ff sample 16 |
 | read_snm, 40 samples | snm | at least 100 mV | 217.3 mV | sf sample 30 |
 | write_1to0 | write | at most 1.5 ns | 0.93 ns | ss |
-| wz_energy_ratio | wz_energy | at most 0.25 | 0.0803 | tt |
+| wz_energy_ratio | wz_energy | at most 0.25 | 0.0635 | tt |
 | function_tt, function_tt_coverage | checkerboard | 0 errors, 256 bits | 0 errors, 272 bits | tt |
-| power | checkerboard | at most 3 mW | 2.51 mW | tt |
+| power | checkerboard | at most 3 mW | 2.80 mW | tt |
 | function, function_coverage | pattern | 0 errors, 128 bits | 0 errors, 176 bits | every corner |
 | fmax_300 (stretch) | fast | 0 errors | 0 errors | tt |
-| model_access | model | at most 10 % | 3.02 % | ff |
+| model_access | model | at most 10 % | 3.63 % | ff |
 | model_trim_code | model | 0 | 0 | every corner |
-| acwp (stretch) | model | | 22.62 fJ | tt |
+| acwp (stretch) | model | | 28.52 fJ | tt |
 | sequencer, sequencer_reset | sequencer | 0, 0 | 0, 0 | Icarus |
-| flow_route, flow_setup, flow_hold, flow_derate | flow | 0, 0 ns, 0 ns, 5 % | 0, 0.394 ns, 0.105 ns, 5 % | slow and fast |
+| flow_route, flow_setup, flow_hold, flow_derate | flow | 0, 0 ns, 0 ns, 5 % | 0, 0.618 ns, 0.109 ns, 5 % | slow and fast |
+
+Power rose from 2.51 to 2.80 mW and the WZ energy ratio fell from 0.080 to 0.063 since the previous stage, because
+each column's WZ now carries its balance island (36.7 fF against 24.6 fF) and the read control fires its WZ replica
+in every cycle.
 
 The drawn column has its own configuration, `signoff/swdr_column.toml`, which ended SIGNOFF PASS in the same run:
-zero DRC errors in the kit's KLayout deck (antenna rules not run) and in Magic's full rules, an LVS match of 162
-devices, 199.8 fF of extracted wiring, and column_function (column bench, 1-to-0 and 0-to-1 writes read back with the other
-words holding the opposite value) with 0 errors at five corners. The planted layout fault was caught by LVS.
+zero DRC errors in the kit's KLayout deck (antenna rules not run) and in Magic's full rules, an LVS match, and
+column_function (column bench, 1-to-0 and 0-to-1 writes read back with the other words holding the opposite value)
+with 0 errors at five corners. The planted layout fault was caught by LVS. `signoff/swdr_core.toml` ended SIGNOFF OPEN:
+DRC, LVS (no port joined) and extraction of the array and the three-column piece passed, array_function read 0 bits
+wrong at five corners, and replica_order, met on the schematic with 0 order errors at five corners, stays open only
+because the replica timer is not drawn yet.
 
 Rows of the project's own:
 
 | Row | Bench | Limit | Worst | At |
 |---|---|---|---|---|
 | decoder_rows, decoder_ws_lead | decoder | 0, at least 50 ps | 0, 72 ps | ff |
-| ws_lead, wz_after_wwl | write | at least 50 ps, at least 0 ps | 73.45 ps, 474.1 ps | ff |
+| ws_lead, wz_after_wwl | write | at least 50 ps, at least 0 ps | 73.65 ps, 557.4 ps | ff |
 | write_patterns, write_hold | write | 0 errors | 0, 0 | every corner |
-| write_1to0_mismatch, mean plus 3 sigma of 30 | write_mc | at most 1.5 ns | 1.19 ns | ss, 3sigma of 30 samples |
+| write_1to0_mismatch, mean plus 3 sigma of 30 | write_mc | at most 1.5 ns | 1.33 ns | ss, 3sigma of 30 samples |
 | write_mc_final, 30 samples | write_mc | 0 errors | 0 | fs and ss |
 | sa_offset, sigma of 30 | sa_offset | at most 15 mV | 9.56 mV | ff, sigma of 30 samples |
-| trim_guard, differential at code 1, 30 samples | slice | at least 100 mV | 130.1 mV | ff sample 11 |
-| pch_rwl_margin, 30 samples | slice | at least 30 ps | 43.08 ps | ff sample 13 |
+| trim_guard, differential at code 1, 30 samples | slice | at least 100 mV | 133.6 mV | ff sample 4 |
+| pch_rwl_margin, 30 samples | slice | at least 30 ps | 56.11 ps | ff sample 5 |
 | slice_read, captured rdata, 30 samples | slice | 0 errors | 0 | every corner |
-| wz_window, pattern at 45 % duty, pins at their limits | pattern | at least 100 ps | 102.6 ps | ff |
-| pin_setup, pin_hold | pins | at most 0.5 ns | -0.115 ns, 0.26 ns | ff, ss |
-| pattern_pin_setup, pattern_pin_hold | pattern | at most 0.52 ns | 0.495 ns, 0.503 ns | |
-| model_fit, worst residual | model | at most 0.25 step | 0.129 | ff |
-| model_dv_rises, model_read | model | 1, 0 errors | 1, 0 | every corner |
+| wz_window, pattern at 45 % duty, pins at their limits | pattern | at least 100 ps | 158.9 ps | fs |
+| wz_in_window, WZ edges inside the read window | wz_coupling | at most 10 mV | 7.03 mV | sf |
+| wz_in_window_reads | wz_coupling | 0 errors | 0 | every corner |
+| pin_setup, pin_hold | pins | at most 0.5 ns | -0.118 ns, 0.266 ns | ff, ss |
+| pattern_pin_setup, pattern_pin_hold | pattern | at most 0.52 ns | 0.495 ns, 0.503 ns | ss, tt |
+| model_fit, worst residual | model | at most 0.25 step | 0.116 | ff |
+| model_dv_rises, model_read, model_energy_patterns | model | 1, 0 errors, 0 errors | 1, 0, 0 | every corner |
+
+The slice measures the middle column of the drawn three-column piece. At the trimmed code it runs once with the
+neighbours holding the same data as the middle column, so that the line beside its high bitline falls, and once with
+the opposite data, and keeps the worse: nominal, the same data is worse by 8 to 12 mV at every corner. The WZ
+coupling bench switches WZ of the middle column, of each neighbour and of all three as the bitlines start to float,
+under the product's own read timing, and holds the change of the differential at sae.
 
 The planted faults were caught in the same run: the WWL driver enabled from the row select (ws_lead), the swap of trim
 bits 0 and 1 at the replica load (model_fit) and the sequencer without its guard step (sequencer).
@@ -280,17 +297,19 @@ uses and calls `make test`. The sequencer's benches need Icarus Verilog 13 and t
 `$FLOW_HOME`, both as they come with the machine. `doc/plots.py` draws the datasheet's plots (it needs matplotlib)
 from the committed fits and from a `signoff sim` run of the model bench at tt.
 
-The CI run of commit fc5f527 on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing else running) took 7,301 s
-of user CPU time (2.03 hours) and 277 s of system time, in 38.8 minutes of wall time, and ended SIGNOFF PASS for
-both configurations, with the three planted faults of swdr16x16 and the layout fault of the column caught. The run of
-commit 2921c4a, also alone on the machine, took 6,926 s of user CPU and 37.5 minutes, and two earlier clean-clone
-runs of this stage, which shared the machine with other simulations, took 7,437 s (934694c) and 8,090 s (742a4ff).
-signoff runs on four cores because each whole-macro run holds about 3.7 GB (the largest process of the fc5f527 run
-peaked at 3.70 GB under `/usr/bin/time -v`), over our own budget of 2 GB, which stays on the open list as out of reach with the kit's models in ngspice
-(doc/notes/whole-macro-memory.md). Both configurations use ngspice's KLU solver. For CI time the slice skips its code-1 reads when the
-trimmed code is 1 (the runs would be the same), ends its code-4 run 0.8 ns after the second sae at ss, sa_offset ramps
-over 30 cycles each way (about 2.7 mV of differential a cycle, so a range of about 40 mV, against a largest offset of
-24.7 mV over its 150 samples, which did not move) and the checkerboard runs 18 cycles (272 bits).
+The CI run of commit a7e7b44 on a clean clone (`.ci/run`, empty HOME, 8 cores) took 10,950 s of user CPU time
+(3.04 hours) and 301 s of system time, in 59.8 minutes of wall time, and ended SIGNOFF PASS for swdr_column and
+swdr16x16 and SIGNOFF OPEN for swdr_core, with the four planted faults caught. The machine also ran `make crossings`
+and the nominal trim search during that run, so the wall time is longer than it would be alone. The user time is over
+our target of 2 hours: the slice now simulates three drawn columns and runs its trimmed code with both neighbour
+patterns (about 22 s a sample against 8 s, over 150 samples), and the model bench, which the trim-swap fault runs a
+second time at every corner, reads the three-column piece twice at every code and adds eight sense-amplifier offset
+runs. The target stays on the open list. signoff runs four simulations at a time because each whole-macro run holds
+about 3.7 GB (the largest process of the a7e7b44 run peaked at 3.75 GB under `/usr/bin/time -v`), over our own budget
+of 2 GB, which stays on the open list as out of reach with the kit's models in ngspice
+(doc/notes/whole-macro-memory.md). All three configurations use ngspice's KLU solver. For CI time the slice skips its
+code-1 reads when the trimmed code is 1 (the runs would be the same), ends its code-4 run 0.8 ns after the second sae
+at ss, sa_offset ramps over 30 cycles each way, and the checkerboard runs 18 cycles (272 bits).
 The slice, write and write_mc step at 20 ps, the decoder at 25 ps and the whole-macro benches at 50 ps. A 50 ps step
 hid the read failure at ff described in doc/notes/pattern-ff-fine-step.md, so the pattern at ff was run again at
 25 ps after the fix, outside CI, on the circuits of commit 6b653d2: 0 errors, read access 1.70 ns.

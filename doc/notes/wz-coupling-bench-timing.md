@@ -8,5 +8,6 @@ the left neighbour's WZ.
 
 The bench now includes the slice fixture, so RWL, the replica, sae and the precharge are the product's own at the
 committed code, and WZ is switched by a gate of pch_far and sae: it falls as the bitlines start to float and rises
-with sae. The differential at sae is then 200 to 370 mV, as in the slice, and the largest change is 6.3 to 8.0 mV over
-the five corners, from the left neighbour's WZ (0.080 fF into rbl, nothing on rblb).
+with sae. The differential at sae is then 200 to 370 mV, as in the slice, and the largest change was 6.3 to 8.0 mV over
+the five corners (nominal, commit 5162088, before the replica's detector change), from the left neighbour's WZ
+(0.080 fF into rbl, nothing on rblb). In the CI run of commit a7e7b44 it is at most 7.03 mV, at sf.
