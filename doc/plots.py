@@ -70,9 +70,9 @@ def waves_plot(path, signals, window, title, png):
 def main():
     trim_plot()
     waves_plot(RUN / "model_read_code1.txt",
-               [("v(clk)", "clk"), ("v(rwl1)", "RWL"), ("v(xcol.rbl)", "RBL"), ("v(xcol.rblb)", "RBLB"),
+               [("v(clk)", "clk"), ("v(rwl1)", "RWL"), ("v(xcol.xcol1.rbl)", "RBL"), ("v(xcol.xcol1.rblb)", "RBLB"),
                 ("v(sae)", "sae"), ("v(rdata)", "rdata")],
-               (0.5e-9, 4.5e-9), "Read of a 1 at code 1, tt, column slice with the drawn column", "doc/read.png")
+               (0.5e-9, 4.5e-9), "Read of a 1 at code 1, tt, column slice with the drawn three-column piece", "doc/read.png")
     waves_plot(RUN / "model_write.txt",
                [("v(clk)", "clk"), ("v(ws9)", "WS"), ("v(wwl9)", "WWL"), ("v(wz)", "WZ"),
                 ("v(xcol.xcell9_a)", "A"), ("v(xcol.xcell9_b)", "B")],

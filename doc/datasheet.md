@@ -70,9 +70,9 @@ Setup and hold are given at the macro pins against the rising edge of clk, 50 % 
 
 | Parameter | Limit | Needed, worst corner | Run |
 |---|---|---|---|
-| input setup | 0.5 ns | -0.115 ns at ff | pins bench, schematic |
-| input hold | 0.5 ns | 0.26 ns at ss | pins bench, schematic |
-| read access, clk to rdata | 3.5 ns | 3.20 ns at ss | pattern bench, extracted column |
+| input setup | 0.5 ns | -0.118 ns at ff | pins bench, schematic |
+| input hold | 0.5 ns | 0.27 ns at ss | pins bench, schematic |
+| read access, clk to rdata | 3.5 ns | 3.45 ns at ss | pattern bench, extracted array |
 
 A negative setup means that new data may arrive shortly after the clock edge and still be captured. The pattern
 bench drives every input pin at exactly these limits (the cycle's value from 0.5 ns before to 0.5 ns after the edge,
@@ -83,14 +83,15 @@ its complement outside) and reads back with 0 errors at every corner.
 Read access is t_clk_wl + t_wl_sae(code) + t_sae_q. Only t_wl_sae depends on the trim code, through the load on the
 replica bitline. Each code must leave at least 45 mV of bitline differential at sense enable, and the code in use is
 the first code that passes plus one guard step. Code 0 already passes at every corner, so every corner uses code 1,
-which leaves 130.1 mV or more at ff sample 11 under mismatch (30 samples a corner). The untrimmed mid code
-(4) leaves 488.6 mV or more.
+which leaves 133.6 mV or more at ff sample 4 under mismatch (30 samples a corner). The untrimmed mid code
+(4) leaves 403.4 mV or more.
 
 ![differential and access against code](trim.png)
 
-The curves are the model's fits (model bench, column slice with the drawn column, nominal). The ss fit
-(`make model-params` on commit 6b653d2) gives 3.49 ns at code 4 and 3.60 ns at code 5, so at ss codes 5 and above
-would exceed 3.5 ns.
+The curves are the model's fits (model bench, column slice with the drawn three-column piece, nominal). The ss fit
+(`make model-params` on commit 0f62c09) gives 3.39 ns at code 1, 3.48 ns at code 2 and 3.57 ns at code 3, so at ss
+codes 3 and above would exceed 3.5 ns. A die at ss that fails code 0 and latches code 2 is therefore within 20 ps
+of the limit, and the next stage, which draws the replica, must win back read access.
 
 The sequencer's March, replayed from its own pins on the whole macro at ss (`make march` on commit 0f62c09, extracted
 array, nominal, outside CI; up w0, up r0,w1 with each write beside the next word's read, and four reads of up r1,w0),
@@ -98,29 +99,29 @@ read 0 errors over 336 bits at code 0 and at code 1, with access 3.40 and 3.45 n
 
 ## Results
 
-Every figure is from the CI run of `.ci/run` on a clean clone of commit fc5f527 (2026-12-25). "Extracted" means
-that the run simulates the drawn column's extracted netlist, with the rest of the macro as schematics and wire
-estimates. "Schematic" means that the bench holds no column. Model figures come from the real-number model fitted in
+Every figure is from the CI run of `.ci/run` on a clean clone of commit a7e7b44 (2026-12-25). "Extracted" means
+that the run simulates the extracted netlist of the drawn array, of the slice's three-column piece or of the column,
+with the rest of the macro as schematics and wire estimates. "Schematic" means that the bench holds no drawn block. Model figures come from the real-number model fitted in
 the same run. Worst is over the five corners, and over the samples where a row has them.
 
 | Figure | Limit | Worst | At | View |
 |---|---|---|---|---|
-| read access, after trim | at most 3.5 ns | 3.20 ns | ss | extracted |
-| bitline differential at sae, after trim, 30 samples | at least 100 mV | 130.1 mV | ff sample 11 | extracted |
-| bitline differential at code 4, 30 samples (reported) | | 488.6 mV | ff sample 19 | extracted |
+| read access, after trim | at most 3.5 ns | 3.45 ns | ss | extracted |
+| bitline differential at sae, after trim, 30 samples | at least 100 mV | 133.6 mV | ff sample 4 | extracted |
+| bitline differential at code 4, 30 samples (reported) | | 403.4 mV | ff sample 16 | extracted |
 | read SNM, 40 samples | at least 100 mV | 217.3 mV | sf sample 30 | schematic |
 | 1-to-0 write settle | at most 1.5 ns | 0.93 ns | ss | extracted |
-| 1-to-0 write settle, mean plus 3 sigma of 30 | at most 1.5 ns | 1.19 ns | ss, 3sigma of 30 samples | extracted |
-| WZ energy, 1-to-0 over 0-to-1 | at most 0.25 | 0.0803 | tt | extracted |
-| power at 200 MHz | at most 3 mW | 2.51 mW | tt | extracted |
+| 1-to-0 write settle, mean plus 3 sigma of 30 | at most 1.5 ns | 1.33 ns | ss, 3sigma of 30 samples | extracted |
+| WZ energy, 1-to-0 over 0-to-1 | at most 0.25 | 0.0635 | tt | extracted |
+| power at 200 MHz | at most 3 mW | 2.80 mW | tt | extracted |
 | function, pattern at every corner | 0 errors | 0 | every corner | extracted |
 | 300 MHz at tt (stretch) | 0 errors | 0 | tt | extracted |
 | sense amplifier offset, sigma of 30 | at most 15 mV | 9.56 mV | ff, sigma of 30 samples | schematic |
-| model access against the transistors | at most 10 % | 3.02 % | ff | model |
+| model access against the transistors | at most 10 % | 3.63 % | ff | model |
 | sequencer's code less the committed code | 0 | 0 | every corner | model |
-| model fit residual | at most 0.25 step | 0.129 | ff | model |
+| model fit residual | at most 0.25 step | 0.116 | ff | model |
 | sequencer bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | RTL |
-| sequencer flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 0.394 ns, 0.105 ns | slow and fast | routed |
+| sequencer flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 0.618 ns, 0.109 ns | slow and fast | routed |
 
 ## Write energy
 
@@ -130,11 +131,11 @@ The energy drawn from vddwz by one column over a whole write cycle, WZ restore i
 | Pattern (old to new) | Energy at tt |
 |---|---|
 | 0 to 0 | 0.083 fJ |
-| 0 to 1 | 142.7 fJ |
-| 1 to 0 | 11.36 fJ |
-| 1 to 1 | 142.9 fJ |
-| ACWP (75/10/10/5 %) | 22.62 fJ |
-| ACWP of a full-swing column (0-to-1 energy on every write) | 142.7 fJ |
+| 0 to 1 | 182.2 fJ |
+| 1 to 0 | 11.50 fJ |
+| 1 to 1 | 181.8 fJ |
+| ACWP (75/10/10/5 %) | 28.52 fJ |
+| ACWP of a full-swing column (0-to-1 energy on every write) | 182.2 fJ |
 
 The ACWP is the average column write energy for 75 % 0-to-0, 10 % 0-to-1, 10 % 1-to-0 and 5 % 1-to-1 writes. A
 column that spends a 0-to-1 write's energy on every write, as a full-swing write bitline does, is given beside it.
@@ -144,13 +145,13 @@ column that spends a 0-to-1 write's energy on every write, as a full-swing write
 ## Power and leakage
 
 Power at 200 MHz and tt, writing a checkerboard and its inverse alternately with a read and a write in every cycle,
-is 2.51 mW (checkerboard bench, vdd and vddwz over whole cycles, extracted column). The idle current with the
+is 2.80 mW (checkerboard bench, vdd and vddwz over whole cycles, extracted array). The idle current with the
 clock stopped, vdd and vddwz together, taken from the transient of the model bench 5.7 ns after the last clock fall
-(whole macro, extracted column):
+(whole macro, extracted array):
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Idle current | 1.07 uA | 0.91 uA | 29.1 uA | 1.76 uA | 1.10 uA |
+| Idle current | 1.11 uA | 1.02 uA | 30.1 uA | 1.85 uA | 1.16 uA |
 
 ff (85 C, 1.98 V) is the leakiest; sf, also at 85 C, runs at 1.62 V.
 
@@ -174,7 +175,8 @@ decoders, replica timer and control are not drawn yet.
 ![read at code 1](read.png)
 
 The plots are drawn by `doc/plots.py`: the trim curves from the committed fits, the waveforms from a `signoff sim`
-run of the model bench at tt in the CI run of commit fc5f527 (column slice and write fixture with the drawn column).
+run of the model bench at tt in the CI run of commit a7e7b44 (column slice with the drawn three-column piece, write
+fixture with the drawn column).
 
 ## Not met and not run
 
