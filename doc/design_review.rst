@@ -304,7 +304,8 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - Medium
      - With the replica's wire loads (V5) and the array's bitlines, code 0 lies 47 to 74 mV above the rule at the
        five corners (make trim-search on the circuits of commit 0f62c09, nominal, the worse neighbour pattern), so
-       no code is within 20 mV of it there. The crossings' sweep is in doc/crossings.md.
+       no code is within 20 mV of it there. At the crossings code 0 is at least 36 mV above the rule (ff at 1.62 V
+       and 85 C, make crossings on the circuits of commit 0f62c09, doc/crossings.md).
      - make trim-search and make crossings (nominal sweep over the eight codes at every corner and crossing).
    * - V8
      - The read pass rule was typed in three places (model fit, trim search, plots), and nothing tied it to the

@@ -263,13 +263,16 @@ is then set by code 1, so the replica's detector was made stronger (doc/notes/re
 
 `make crossings` runs the block benches at seven crossings of process, supply, temperature and passives (slow and
 cold, fast and hot at 1.62 V, the skewed processes at the other temperature, high or low RC against fast or slow
-transistors, and fast at 1.98 V and 0 C with low RC). At the last it also runs the pattern bench, because there the
-read window opens soonest after the WZ fall (row wz_window). The table, failures included, is in doc/crossings.md. The first run after the RWL inhibit driver was
-resized (commit f56a8fd) missed pch_rwl_margin at ff with high RC: 28.8 ps against 30 ps
-(doc/notes/pch-rwl-margin-high-rc.md). After the fix, `make crossings` on commit 6b653d2 (about 47 minutes of wall
-time on four cores) held every row at every crossing with no failed run: pch_rwl_margin at least 35.1 ps (ff with
-high RC), bitline differential at code 1 at least 112.9 mV (ff at 1.62 V and 85 C), and code 0 at least 13 mV above
-the pass rule (58 mV nominal, ff at 1.62 V and 85 C).
+transistors, and fast at 1.98 V and 0 C with low RC), with the extracted wiring nominal. At the last it also runs
+the pattern bench, because there the read window opens soonest after the WZ fall (row wz_window). It then estimates
+the metal corners by running the slice (30 samples) and the write at ss and ff on copies of the extraction with
+every wiring capacitance scaled by 0.85 and 1.15, and sweeps the nominal slice over the eight codes at every
+crossing. The table is in doc/crossings.md. On the circuits of commit 0f62c09 it had no failed run and no missed
+row: bitline differential at code 1 at least 120.4 mV (ff at 1.62 V and 85 C) and 120.9 mV with the wiring at 1.15
+(ff), pch_rwl_margin at least 47.2 ps (ff at 1.98 V and 0 C), wz_window 141.7 ps at that crossing, and code 0 at
+least 36 mV above the pass rule (ff at 1.62 V and 85 C), so no code comes within 20 mV of it. The run was assembled
+with `--keep`, because the first pass stopped at a table cell that held an escaped bar: the tables of the runs it
+had made were read again and the rest were run.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 

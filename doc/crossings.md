@@ -2,114 +2,182 @@
 
 # Crossings
 
-Each bench was run by `signoff sim` at each crossing, on signoff/swdr16x16.toml with the crossings added as corners. Benches that hold a column simulate the extracted column, and the rest of the macro as schematics.
+Each bench was run by `signoff sim` at each crossing, on signoff/swdr16x16.toml with the crossings added as corners. Benches that hold the column, the array or the three-column piece simulate their extraction, with nominal wiring at every crossing, and the rest of the macro as schematics.
 
 | Crossing | Bench | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|---|
-| ss_cold | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 200.03 | ss_cold sample 19 | met on the schematic |
-| ss_cold | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 638.94 | ss_cold sample 19 | met on the schematic (stretch) |
-| ss_cold | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 200.03 | ss_cold sample 19 | met on the schematic |
-| ss_cold | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 149.31 | ss_cold sample 13 | met on the schematic |
+| ss_cold | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 186.47 | ss_cold sample 16 | met on the schematic |
+| ss_cold | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 521.54 | ss_cold sample 16 | met on the schematic (stretch) |
+| ss_cold | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 186.47 | ss_cold sample 16 | met on the schematic |
+| ss_cold | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 173.05 | ss_cold sample 22 | met on the schematic |
 | ss_cold | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ss_cold sample 1 | met on the schematic |
-| ss_cold | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.93007 | ss_cold | met on the schematic |
-| ss_cold | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 177.32 | ss_cold | met on the schematic |
-| ss_cold | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 949.71 | ss_cold | met on the schematic |
+| ss_cold | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.93327 | ss_cold | met on the schematic |
+| ss_cold | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 177.86 | ss_cold | met on the schematic |
+| ss_cold | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 1124.7 | ss_cold | met on the schematic |
 | ss_cold | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | ss_cold | met on the schematic |
 | ss_cold | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | ss_cold | met on the schematic |
-| ss_cold | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 1.1877 | ss_cold, 3sigma of 30 samples | met on the schematic |
+| ss_cold | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 1.3288 | ss_cold, 3sigma of 30 samples | met on the schematic |
 | ss_cold | write_mc | Final states after the 1 and the 0 write of word 9 under mismatch: errors | at most 0  | 0 | ss_cold sample 1 | met on the schematic |
 | ss_cold | snm | Read static noise margin, least of 40 mismatch samples | at least 100 mV | 259.37 | ss_cold sample 30 | met on the schematic |
 | ss_cold | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 8.8927 | ss_cold, sigma of 30 samples | met on the schematic |
 | ss_cold | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | ss_cold | met on the schematic |
 | ss_cold | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 181.5 | ss_cold | met on the schematic |
-| ff_hot_low | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 112.88 | ff_hot_low sample 11 | met on the schematic |
-| ff_hot_low | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 425.25 | ff_hot_low sample 19 | met on the schematic (stretch) |
-| ff_hot_low | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 112.88 | ff_hot_low sample 11 | met on the schematic |
-| ff_hot_low | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 89.633 | ff_hot_low sample 13 | met on the schematic |
+| ff_hot_low | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 120.39 | ff_hot_low sample 4 | met on the schematic |
+| ff_hot_low | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 364.23 | ff_hot_low sample 16 | met on the schematic (stretch) |
+| ff_hot_low | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 120.39 | ff_hot_low sample 4 | met on the schematic |
+| ff_hot_low | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 106.72 | ff_hot_low sample 5 | met on the schematic |
 | ff_hot_low | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ff_hot_low sample 1 | met on the schematic |
-| ff_hot_low | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.31778 | ff_hot_low | met on the schematic |
-| ff_hot_low | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 116.25 | ff_hot_low | met on the schematic |
-| ff_hot_low | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 639.99 | ff_hot_low | met on the schematic |
+| ff_hot_low | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.31859 | ff_hot_low | met on the schematic |
+| ff_hot_low | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 114.95 | ff_hot_low | met on the schematic |
+| ff_hot_low | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 754.86 | ff_hot_low | met on the schematic |
 | ff_hot_low | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | ff_hot_low | met on the schematic |
 | ff_hot_low | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | ff_hot_low | met on the schematic |
-| ff_hot_low | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.35254 | ff_hot_low, 3sigma of 30 samples | met on the schematic |
+| ff_hot_low | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.36931 | ff_hot_low, 3sigma of 30 samples | met on the schematic |
 | ff_hot_low | write_mc | Final states after the 1 and the 0 write of word 9 under mismatch: errors | at most 0  | 0 | ff_hot_low sample 1 | met on the schematic |
 | ff_hot_low | snm | Read static noise margin, least of 40 mismatch samples | at least 100 mV | 239.45 | ff_hot_low sample 30 | met on the schematic |
 | ff_hot_low | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 9.172 | ff_hot_low, sigma of 30 samples | met on the schematic |
 | ff_hot_low | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | ff_hot_low | met on the schematic |
 | ff_hot_low | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 114.8 | ff_hot_low | met on the schematic |
-| sf_cold | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 189.79 | sf_cold sample 11 | met on the schematic |
-| sf_cold | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 749.74 | sf_cold sample 19 | met on the schematic (stretch) |
-| sf_cold | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 189.79 | sf_cold sample 11 | met on the schematic |
-| sf_cold | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 106.46 | sf_cold sample 13 | met on the schematic |
+| sf_cold | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 181.62 | sf_cold sample 4 | met on the schematic |
+| sf_cold | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 589.04 | sf_cold sample 16 | met on the schematic (stretch) |
+| sf_cold | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 181.62 | sf_cold sample 4 | met on the schematic |
+| sf_cold | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 124.36 | sf_cold sample 22 | met on the schematic |
 | sf_cold | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | sf_cold sample 1 | met on the schematic |
-| sf_cold | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.44721 | sf_cold | met on the schematic |
-| sf_cold | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 160.75 | sf_cold | met on the schematic |
-| sf_cold | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 842.88 | sf_cold | met on the schematic |
+| sf_cold | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.44841 | sf_cold | met on the schematic |
+| sf_cold | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 161.39 | sf_cold | met on the schematic |
+| sf_cold | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 1010.4 | sf_cold | met on the schematic |
 | sf_cold | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | sf_cold | met on the schematic |
 | sf_cold | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | sf_cold | met on the schematic |
-| sf_cold | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.50752 | sf_cold, 3sigma of 30 samples | met on the schematic |
+| sf_cold | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.53781 | sf_cold, 3sigma of 30 samples | met on the schematic |
 | sf_cold | write_mc | Final states after the 1 and the 0 write of word 9 under mismatch: errors | at most 0  | 0 | sf_cold sample 1 | met on the schematic |
 | sf_cold | snm | Read static noise margin, least of 40 mismatch samples | at least 100 mV | 225.13 | sf_cold sample 30 | met on the schematic |
 | sf_cold | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 8.5573 | sf_cold, sigma of 30 samples | met on the schematic |
 | sf_cold | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | sf_cold | met on the schematic |
 | sf_cold | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 164.5 | sf_cold | met on the schematic |
-| fs_hot | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 147.25 | fs_hot sample 19 | met on the schematic |
-| fs_hot | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 465.26 | fs_hot sample 5 | met on the schematic (stretch) |
-| fs_hot | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 147.25 | fs_hot sample 19 | met on the schematic |
-| fs_hot | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 127.25 | fs_hot sample 13 | met on the schematic |
+| fs_hot | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 141 | fs_hot sample 16 | met on the schematic |
+| fs_hot | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 400.66 | fs_hot sample 16 | met on the schematic (stretch) |
+| fs_hot | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 141 | fs_hot sample 16 | met on the schematic |
+| fs_hot | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 146.2 | fs_hot sample 26 | met on the schematic |
 | fs_hot | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | fs_hot sample 1 | met on the schematic |
-| fs_hot | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.57363 | fs_hot | met on the schematic |
-| fs_hot | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 129.25 | fs_hot | met on the schematic |
-| fs_hot | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 745.03 | fs_hot | met on the schematic |
+| fs_hot | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.57434 | fs_hot | met on the schematic |
+| fs_hot | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 128.35 | fs_hot | met on the schematic |
+| fs_hot | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 870.52 | fs_hot | met on the schematic |
 | fs_hot | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | fs_hot | met on the schematic |
 | fs_hot | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | fs_hot | met on the schematic |
-| fs_hot | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.68564 | fs_hot, 3sigma of 30 samples | met on the schematic |
+| fs_hot | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.74182 | fs_hot, 3sigma of 30 samples | met on the schematic |
 | fs_hot | write_mc | Final states after the 1 and the 0 write of word 9 under mismatch: errors | at most 0  | 0 | fs_hot sample 1 | met on the schematic |
 | fs_hot | snm | Read static noise margin, least of 40 mismatch samples | at least 100 mV | 264.36 | fs_hot sample 30 | met on the schematic |
 | fs_hot | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 8.9351 | fs_hot, sigma of 30 samples | met on the schematic |
 | fs_hot | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | fs_hot | met on the schematic |
 | fs_hot | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 126.3 | fs_hot | met on the schematic |
-| ff_rc_high | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 136.48 | ff_rc_high sample 11 | met on the schematic |
-| ff_rc_high | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 497.92 | ff_rc_high sample 19 | met on the schematic (stretch) |
-| ff_rc_high | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 136.48 | ff_rc_high sample 11 | met on the schematic |
-| ff_rc_high | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 35.101 | ff_rc_high sample 14 | met on the schematic |
+| ff_rc_high | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 126.38 | ff_rc_high sample 4 | met on the schematic |
+| ff_rc_high | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 398.19 | ff_rc_high sample 16 | met on the schematic (stretch) |
+| ff_rc_high | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 126.38 | ff_rc_high sample 4 | met on the schematic |
+| ff_rc_high | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 50.498 | ff_rc_high sample 26 | met on the schematic |
 | ff_rc_high | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ff_rc_high sample 1 | met on the schematic |
-| ff_rc_high | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.18182 | ff_rc_high | met on the schematic |
-| ff_rc_high | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 73.275 | ff_rc_high | met on the schematic |
-| ff_rc_high | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 473.82 | ff_rc_high | met on the schematic |
+| ff_rc_high | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.18284 | ff_rc_high | met on the schematic |
+| ff_rc_high | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 73.774 | ff_rc_high | met on the schematic |
+| ff_rc_high | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 556.94 | ff_rc_high | met on the schematic |
 | ff_rc_high | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | ff_rc_high | met on the schematic |
 | ff_rc_high | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | ff_rc_high | met on the schematic |
-| ff_rc_high | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.1921 | ff_rc_high, 3sigma of 30 samples | met on the schematic |
+| ff_rc_high | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.19592 | ff_rc_high, 3sigma of 30 samples | met on the schematic |
 | ff_rc_high | write_mc | Final states after the 1 and the 0 write of word 9 under mismatch: errors | at most 0  | 0 | ff_rc_high sample 1 | met on the schematic |
 | ff_rc_high | snm | Read static noise margin, least of 40 mismatch samples | at least 100 mV | 222.41 | ff_rc_high sample 30 | met on the schematic |
 | ff_rc_high | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 9.5602 | ff_rc_high, sigma of 30 samples | met on the schematic |
 | ff_rc_high | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | ff_rc_high | met on the schematic |
 | ff_rc_high | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 72.4 | ff_rc_high | met on the schematic |
-| ss_rc_low | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 193.66 | ss_rc_low sample 19 | met on the schematic |
-| ss_rc_low | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 634.31 | ss_rc_low sample 19 | met on the schematic (stretch) |
-| ss_rc_low | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 193.66 | ss_rc_low sample 19 | met on the schematic |
-| ss_rc_low | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 154.79 | ss_rc_low sample 13 | met on the schematic |
+| ss_rc_low | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 188.61 | ss_rc_low sample 16 | met on the schematic |
+| ss_rc_low | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 522.96 | ss_rc_low sample 16 | met on the schematic (stretch) |
+| ss_rc_low | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 188.61 | ss_rc_low sample 16 | met on the schematic |
+| ss_rc_low | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 176.85 | ss_rc_low sample 22 | met on the schematic |
 | ss_rc_low | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ss_rc_low sample 1 | met on the schematic |
-| ss_rc_low | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.92942 | ss_rc_low | met on the schematic |
-| ss_rc_low | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 177.25 | ss_rc_low | met on the schematic |
-| ss_rc_low | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 949.72 | ss_rc_low | met on the schematic |
+| ss_rc_low | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.93257 | ss_rc_low | met on the schematic |
+| ss_rc_low | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 177.96 | ss_rc_low | met on the schematic |
+| ss_rc_low | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 1124.5 | ss_rc_low | met on the schematic |
 | ss_rc_low | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | ss_rc_low | met on the schematic |
 | ss_rc_low | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | ss_rc_low | met on the schematic |
-| ss_rc_low | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 1.187 | ss_rc_low, 3sigma of 30 samples | met on the schematic |
+| ss_rc_low | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 1.3281 | ss_rc_low, 3sigma of 30 samples | met on the schematic |
 | ss_rc_low | write_mc | Final states after the 1 and the 0 write of word 9 under mismatch: errors | at most 0  | 0 | ss_rc_low sample 1 | met on the schematic |
 | ss_rc_low | snm | Read static noise margin, least of 40 mismatch samples | at least 100 mV | 259.37 | ss_rc_low sample 30 | met on the schematic |
 | ss_rc_low | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 8.8927 | ss_rc_low, sigma of 30 samples | met on the schematic |
 | ss_rc_low | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | ss_rc_low | met on the schematic |
 | ss_rc_low | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 181.6 | ss_rc_low | met on the schematic |
+| ff_cold_rc_low | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 168.64 | ff_cold_rc_low sample 28 | met on the schematic |
+| ff_cold_rc_low | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 503.03 | ff_cold_rc_low sample 16 | met on the schematic (stretch) |
+| ff_cold_rc_low | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 168.64 | ff_cold_rc_low sample 28 | met on the schematic |
+| ff_cold_rc_low | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 47.164 | ff_cold_rc_low sample 5 | met on the schematic |
+| ff_cold_rc_low | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ff_cold_rc_low sample 1 | met on the schematic |
+| ff_cold_rc_low | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.18235 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 75.879 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 552.46 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | write_mc | 1-to-0 write at 45 % duty under mismatch, WWL at half supply to both storage nodes within 10 % of the rails, mean plus 3 sigma | at most 1.5 ns | 0.19769 | ff_cold_rc_low, 3sigma of 30 samples | met on the schematic |
+| ff_cold_rc_low | write_mc | Final states after the 1 and the 0 write of word 9 under mismatch: errors | at most 0  | 0 | ff_cold_rc_low sample 1 | met on the schematic |
+| ff_cold_rc_low | snm | Read static noise margin, least of 40 mismatch samples | at least 100 mV | 238.71 | ff_cold_rc_low sample 30 | met on the schematic |
+| ff_cold_rc_low | sa_offset | Sense amplifier input offset at the bitline common mode, sigma of 30 mismatch samples | at most 15 mV | 10.131 | ff_cold_rc_low, sigma of 30 samples | met on the schematic |
+| ff_cold_rc_low | decoder | Both row decoders through all 16 addresses: far-end WS, WWL and RWL pulses on an unaddressed row, or missing on the addressed one | at most 0  | 0 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | decoder | Least far-end WS-to-WWL lead (0.3 V crossings) over all 16 written rows | at least 50 ps | 76.3 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | pattern | Read access, clock to data out, after trim (whole macro, extracted column) | at most 3.5 ns | 1.738 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | pattern | Whole macro at 200 MHz writes and reads a pattern: read errors | at most 0  | 0 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | pattern | Whole macro at 200 MHz: bits read back and compared | at least 128  | 176 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | pattern | Least setup that the pattern bench gave any input pin at any clk rise: the datasheet's 0.5 ns plus 20 ps of pin-driver skew over corners | at most 0.52 ns | 0.4716 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | pattern | Least hold that the pattern bench gave any input pin at any clk rise: the datasheet's 0.5 ns plus 20 ps of pin-driver skew over corners | at most 0.52 ns | 0.5084 | ff_cold_rc_low | met on the schematic |
+| ff_cold_rc_low | pattern | Least gap between a WZ line moving (between 10 % and 90 % of vdd) and the read window, from pch_b rising through vdd - |Vtp| of the precharge PMOS (kit, at the corner) to its fall back, whole macro at 45 % duty | at least 100 ps | 141.7 | ff_cold_rc_low | met on the schematic |
+
+Metal corners, estimated on copies of the extracted column and three-column piece with every wiring capacitance scaled, at the locked corners.
+
+| Wiring | Corner | Bench | Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|---|---|
+| 0.85 | ss | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 207.87 | ss sample 16 | met on the schematic |
+| 0.85 | ss | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 579.18 | ss sample 16 | met on the schematic (stretch) |
+| 0.85 | ss | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 207.87 | ss sample 16 | met on the schematic |
+| 0.85 | ss | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 173.66 | ss sample 22 | met on the schematic |
+| 0.85 | ss | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ss sample 1 | met on the schematic |
+| 0.85 | ff | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 149.53 | ff sample 4 | met on the schematic |
+| 0.85 | ff | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 450.49 | ff sample 16 | met on the schematic (stretch) |
+| 0.85 | ff | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 149.53 | ff sample 4 | met on the schematic |
+| 0.85 | ff | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 56.625 | ff sample 5 | met on the schematic |
+| 0.85 | ff | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ff sample 1 | met on the schematic |
+| 0.85 | ss | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.90237 | ss | met on the schematic |
+| 0.85 | ss | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 177.87 | ss | met on the schematic |
+| 0.85 | ss | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 1113.7 | ss | met on the schematic |
+| 0.85 | ss | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | ss | met on the schematic |
+| 0.85 | ss | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | ss | met on the schematic |
+| 0.85 | ff | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.17727 | ff | met on the schematic |
+| 0.85 | ff | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 73.622 | ff | met on the schematic |
+| 0.85 | ff | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 551.37 | ff | met on the schematic |
+| 0.85 | ff | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | ff | met on the schematic |
+| 0.85 | ff | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | ff | met on the schematic |
+| 1.15 | ss | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 169.13 | ss sample 16 | met on the schematic |
+| 1.15 | ss | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 474.31 | ss sample 16 | met on the schematic (stretch) |
+| 1.15 | ss | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 169.13 | ss sample 16 | met on the schematic |
+| 1.15 | ss | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 172.51 | ss sample 22 | met on the schematic |
+| 1.15 | ss | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ss sample 1 | met on the schematic |
+| 1.15 | ff | slice | Read bitline differential at sense enable, after trim (column slice, mismatch) | at least 100 mV | 120.85 | ff sample 4 | met on the schematic |
+| 1.15 | ff | slice | Read bitline differential at sense enable, untrimmed mid code (reported, not binding) | at least 100 mV | 365.45 | ff sample 16 | met on the schematic (stretch) |
+| 1.15 | ff | slice | Read bitline differential at sense enable at code 1, the code a die latches when code 0 passes against its own offset (column slice, mismatch) | at least 100 mV | 120.85 | ff sample 4 | met on the schematic |
+| 1.15 | ff | slice | Far-end pch_b above 90 % ahead of RWL above 10 %, least over both reads (column slice, mismatch) | at least 30 ps | 55.605 | ff sample 22 | met on the schematic |
+| 1.15 | ff | slice | Captured rdata against the stored word, both reads at the trimmed code and at code 1 (column slice, mismatch): errors | at most 0  | 0 | ff sample 1 | met on the schematic |
+| 1.15 | ss | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.96334 | ss | met on the schematic |
+| 1.15 | ss | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 177.87 | ss | met on the schematic |
+| 1.15 | ss | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 1135.8 | ss | met on the schematic |
+| 1.15 | ss | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | ss | met on the schematic |
+| 1.15 | ss | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | ss | met on the schematic |
+| 1.15 | ff | write | 1-to-0 write, WWL at half supply to both storage nodes within 10% of the rails (extracted column) | at most 1.5 ns | 0.18701 | ff | met on the schematic |
+| 1.15 | ff | write | Far-end WS below 0.3 V ahead of far-end WWL above 0.3 V, least over every write | at least 50 ps | 73.685 | ff | met on the schematic |
+| 1.15 | ff | write | WZ at the cells up through 10 % after far-end WWL down through 10 %, least over the written 1s | at least 0 ps | 562.49 | ff | met on the schematic |
+| 1.15 | ff | write | Final states of the 0-0, 0-1, 1-1 and 1-0 writes: errors | at most 0  | 0 | ff | met on the schematic |
+| 1.15 | ff | write | Word 6, written 1, holds through four writes of word 9: errors | at most 0  | 0 | ff | met on the schematic |
 
 Nominal slice differential at sense enable (mV) against the trim code, from `signoff sim ... slice --samples 0 --at trim_code=0,...,7`.
 
 | Crossing | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | Nearest the pass rule |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 91 | 216 | 385 | 541 | 714 | 667 | 620 | 572 | code 0, +46 mV |
-| ff_hot_low | 58 | 123 | 222 | 326 | 449 | 561 | 676 | 785 | code 0, +13 mV |
-| sf_cold | 70 | 208 | 411 | 610 | 807 | 961 | 953 | 905 | code 0, +25 mV |
-| fs_hot | 83 | 157 | 262 | 370 | 493 | 603 | 714 | 822 | code 0, +38 mV |
-| ff_rc_high | 77 | 148 | 261 | 381 | 522 | 652 | 784 | 909 | code 0, +32 mV |
-| ss_rc_low | 89 | 210 | 376 | 531 | 705 | 664 | 616 | 567 | code 0, +44 mV |
+| ss_cold | 119 | 206 | 323 | 438 | 572 | 688 | 813 | 923 | code 0, +74 mV |
+| ff_hot_low | 81 | 133 | 209 | 293 | 393 | 486 | 585 | 678 | code 0, +36 mV |
+| sf_cold | 106 | 202 | 341 | 487 | 642 | 785 | 933 | 1059 | code 0, +61 mV |
+| fs_hot | 94 | 154 | 240 | 331 | 435 | 531 | 627 | 722 | code 0, +49 mV |
+| ff_rc_high | 84 | 138 | 221 | 313 | 424 | 530 | 640 | 744 | code 0, +39 mV |
+| ss_rc_low | 123 | 209 | 324 | 439 | 574 | 689 | 814 | 923 | code 0, +78 mV |
+| ff_cold_rc_low | 118 | 182 | 291 | 399 | 536 | 658 | 795 | 919 | code 0, +73 mV |
