@@ -58,7 +58,7 @@ The read pulse starts two long-channel stages after `ck_late` and releases the p
 driver stage. That gate also waits for `wz_ok`, from a replica of a column's WZ fall inside the read control: copies
 of `ck_late`, the write pulse gate and the WZ enable gate, a half-size write pulse driver and a quarter-size enable
 driver with matching gate loads, a copy of the WZ driver, and a line with the junctions of sixteen cells and the
-column's extracted WZ wiring (24.6 fF). The replica fires in every cycle, whether or not a word is written, and
+WZ wiring of an inner column of the extracted array (37.2 fF). The replica fires in every cycle, whether or not a word is written, and
 `pch_b` holds it low until the precharge returns. Because the replica is built from the same devices as the write
 path, WZ of written 1s settles before the bitlines float at every corner, where a fixed delay chain tracks the write
 path at some corners only.
