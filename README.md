@@ -303,7 +303,9 @@ from the committed fits and from a `signoff sim` run of the model bench at tt.
 The CI run of commit a7e7b44 on a clean clone (`.ci/run`, empty HOME, 8 cores) took 10,950 s of user CPU time
 (3.04 hours) and 301 s of system time, in 59.8 minutes of wall time, and ended SIGNOFF PASS for swdr_column and
 swdr16x16 and SIGNOFF OPEN for swdr_core, with the four planted faults caught. The machine also ran `make crossings`
-and the nominal trim search during that run, so the wall time is longer than it would be alone. The user time is over
+and the nominal trim search during that run, so the wall time is longer than it would be alone. A second clean-clone
+run, of commit e260601 (the same circuits and benches, with `make crossings` running for its first 13 minutes only),
+took 9,154 s of user CPU (2.54 hours) in 48.2 minutes and ended the same way. The user time is over
 our target of 2 hours: the slice now simulates three drawn columns and runs its trimmed code with both neighbour
 patterns (about 22 s a sample against 8 s, over 150 samples), and the model bench, which the trim-swap fault runs a
 second time at every corner, reads the three-column piece twice at every code and adds eight sense-amplifier offset
