@@ -7,7 +7,8 @@ the bench or run that covers it. Findings R1 to R17 come from the first review, 
 the first whole macro, which read its netlists and the waveforms of its CI run, and U1 and U2 from runs of the
 pattern and the slice at a finer step and with the aggressor moved, made while the model was fitted. V1 to V10 come
 from a review of stages 2 and 3 that read the netlists, the layout scripts and the extraction of a CI run and made
-small runs on that extraction, and P1 to P5 from the review of the plan for the drawn core. Where a
+small runs on that extraction, and P1 to P5 from the review of the plan for the drawn core. W1 was found by reading
+the model bench's deck after stage 4. Where a
 covering bench is not built yet, the finding stays on the open list (signoff/pending) until it is.
 
 .. list-table::
@@ -361,3 +362,12 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - Low
      - The replica timer and the row drivers are drawn in the next stage.
      - None: a matter of scope.
+   * - W1
+     - The model bench, a command bench, was handed the extracted netlists of the column alone, so its codes run held
+       three extracted columns with no coupling between them and its whole-macro read an array of sixteen, while
+       every deck bench simulated the drawn three-column piece and array. At tt its fitted differential was 13 to
+       14 % above the drawn blocks' (code 1 226.9 against 195.7 mV).
+     - Medium
+     - The bench lists column3 and array, model/run.py maps probes to the flat names of their extraction, and the
+       five corners' fits are regenerated (doc/notes/model-bench-drawn-blocks.md).
+     - model_fit, model_dv_rises, model_access, model_read and model_trim_code, five corners.

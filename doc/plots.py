@@ -70,7 +70,7 @@ def waves_plot(path, signals, window, title, png):
 def main():
     trim_plot()
     waves_plot(RUN / "model_read_code1.txt",
-               [("v(clk)", "clk"), ("v(rwl1)", "RWL"), ("v(xcol.xcol1.rbl)", "RBL"), ("v(xcol.xcol1.rblb)", "RBLB"),
+               [("v(clk)", "clk"), ("v(rwl1)", "RWL"), ("v(xcol.xcol1_rbl)", "RBL"), ("v(xcol.xcol1_rblb)", "RBLB"),
                 ("v(sae)", "sae"), ("v(rdata)", "rdata")],
                (0.5e-9, 4.5e-9), "Read of a 1 at code 1, tt, column slice with the drawn three-column piece", "doc/read.png")
     waves_plot(RUN / "model_write.txt",

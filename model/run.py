@@ -59,11 +59,16 @@ def inline(path, provided, seen=()):
 
 
 def probe_names(text, nodes):
-    """Maps a probe of a cell's node inside the drawn column (xcell3.a) to its extracted name (xcell3_a)."""
+    """Maps a probe of a node inside a drawn block to its extracted name, as signoff writes it for a deck: the
+    extraction is flat, so xcol.xcol1.xcell3.a in the three-column piece becomes xcol.xcol1_xcell3_a, and xcell3.a
+    in the column xcell3_a. The longest name that the netlist holds wins, since the outermost drawn block is flat."""
     def rename(match):
         parts = match.group(1).split(".")
-        if len(parts) >= 2 and f"{parts[-2]}_{parts[-1]}" in nodes:
-            parts[-2:] = [f"{parts[-2]}_{parts[-1]}"]
+        for first in range(1, len(parts) - 1):
+            joined = "_".join(parts[first:])
+            if joined in nodes:
+                parts[first:] = [joined]
+                break
         return f"v({'.'.join(parts)})"
     return re.sub(r"v\(([\w.]+)\)", rename, text)
 

@@ -17,6 +17,18 @@ def test_probe_of_a_drawn_cell_takes_its_extracted_name():
     assert probe_names(text, nodes) == ".ic v(xdut.xarray.xcol0.xcell3_a)=0 v(xcol.xcell3_b)={vdd} v(xcol.rbl)=1"
 
 
+def test_probe_inside_the_drawn_three_column_piece_takes_its_flat_name():
+    netlist = ".subckt column3 q0 vss\nX1 xcol1_xcell0_a xcol1_xcell0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+    text = ".ic v(xcol.xcol1.xcell0.a)=0 v(xcol.xcol1.rbl)=1"
+    assert probe_names(text, node_names(netlist)) == ".ic v(xcol.xcol1_xcell0_a)=0 v(xcol.xcol1.rbl)=1"
+
+
+def test_probe_takes_the_outermost_drawn_name_when_the_netlist_holds_both():
+    netlist = NETLIST + ".subckt array vss\nX2 xcol0_xcell3_a xcol0_xcell3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+    text = "v(xdut.xarray.xcol0.xcell3.a)"
+    assert probe_names(text, node_names(netlist)) == "v(xdut.xarray.xcol0_xcell3_a)"
+
+
 def test_probe_left_alone_where_the_netlist_has_no_such_node():
     assert probe_names("v(xcol.xcell9.a)", node_names(NETLIST)) == "v(xcol.xcell9.a)"
 
