@@ -140,7 +140,7 @@ word make the word and rdata X, and every written bit adds the energy of its pat
 accumulator. The model reads its parameters from a table given with `+params=FILE`.
 
 The model bench (`model/run.py`, a signoff command at every corner) makes three runs through the corner's header and
-netlist: the column slice over all eight codes in one ngspice run, two reads 5 ns apart at each code
+netlist, which holds the extracted column, three-column piece and array: the column slice over all eight codes in one ngspice run, two reads 5 ns apart at each code
 (`benches/model_codes.sp`), one write of each pattern on the drawn column (`benches/model_energy.sp`), and a
 whole-macro run that writes two words and reads them back with every rdata bit toggling on both edges, then idles
 (`benches/model_read.sp`). `model/fit.py` fits the table to the first read of each code (a 1, the smaller
@@ -174,7 +174,7 @@ so a March on that schedule fails at every code.
 
 ## Results
 
-Unless a line says otherwise, every figure below is from the CI run of `.ci/run` on a clean clone of commit a7e7b44
+Unless a line says otherwise, every figure below is from the CI run of `.ci/run` on a clean clone of commit 17a7bf7
 (2026-12-25), with the trim at the code in `trim/codes.spice` (code 1 at every corner). Benches that hold the array
 (pattern, checkerboard, fast, model's read) simulate the extracted drawn array, the slice, the WZ coupling bench and
 the model's code runs the extracted three-column piece, and write, write_mc and wz_energy the extracted column, each
@@ -196,7 +196,7 @@ the samples where a row has them. The full table, with the spread over corners, 
 | power | checkerboard | at most 3 mW | 2.80 mW | tt |
 | function, function_coverage | pattern | 0 errors, 128 bits | 0 errors, 176 bits | every corner |
 | fmax_300 (stretch) | fast | 0 errors | 0 errors | tt |
-| model_access | model | at most 10 % | 3.63 % | ff |
+| model_access | model | at most 10 % | 3.59 % | ff |
 | model_trim_code | model | 0 | 0 | every corner |
 | acwp (stretch) | model | | 28.52 fJ | tt |
 | sequencer, sequencer_reset | sequencer | 0, 0 | 0, 0 | Icarus |
@@ -232,7 +232,7 @@ Rows of the project's own:
 | wz_in_window_reads | wz_coupling | 0 errors | 0 | every corner |
 | pin_setup, pin_hold | pins | at most 0.5 ns | -0.118 ns, 0.266 ns | ff, ss |
 | pattern_pin_setup, pattern_pin_hold | pattern | at most 0.52 ns | 0.495 ns, 0.503 ns | ss, tt |
-| model_fit, worst residual | model | at most 0.25 step | 0.116 | ff |
+| model_fit, worst residual | model | at most 0.25 step | 0.114 | ff |
 | model_dv_rises, model_read, model_energy_patterns | model | 1, 0 errors, 0 errors | 1, 0, 0 | every corner |
 
 The slice measures the middle column of the drawn three-column piece. At the trimmed code it runs once with the
@@ -244,20 +244,21 @@ under the product's own read timing, and holds the change of the differential at
 The planted faults were caught in the same run: the WWL driver enabled from the row select (ws_lead), the swap of trim
 bits 0 and 1 at the replica load (model_fit) and the sequencer without its guard step (sequencer).
 
-The committed model fits (`make model-params` on commit 0f62c09: the three-column slice from the drawn array, the
-replica with its wire estimates and its restore, nominal) give the bitline differential at sae for each code, in mV,
+The committed model fits (`make model-params` on commit 17a7bf7: the drawn three-column piece and the drawn array,
+extracted, the replica with its wire estimates and its restore, nominal; the fits of commit 0f62c09 had been made on
+three and sixteen extracted columns with no coupling between them, doc/notes/model-bench-drawn-blocks.md) give the bitline differential at sae for each code, in mV,
 and the model's read access at code 1:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Access at 1 (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 112 | 227 | 348 | 476 | 609 | 749 | 894 | 1046 | 2.31 |
-| ss | 124 | 252 | 381 | 513 | 648 | 784 | 923 | 1064 | 3.39 |
-| ff | 93 | 179 | 273 | 376 | 488 | 609 | 738 | 876 | 1.80 |
-| sf | 101 | 210 | 323 | 440 | 561 | 687 | 817 | 951 | 2.79 |
-| fs | 113 | 212 | 316 | 424 | 536 | 653 | 774 | 900 | 2.82 |
+| tt | 97 | 196 | 300 | 411 | 527 | 649 | 777 | 911 | 2.31 |
+| ss | 108 | 217 | 330 | 445 | 562 | 683 | 806 | 932 | 3.40 |
+| ff | 81 | 154 | 236 | 325 | 421 | 526 | 638 | 758 | 1.80 |
+| sf | 87 | 180 | 278 | 379 | 485 | 595 | 709 | 828 | 2.80 |
+| fs | 98 | 184 | 273 | 367 | 466 | 568 | 674 | 785 | 2.83 |
 
 Code 0 passes the 45 mV pass rule at every corner, so the sequencer picks code 1 at every corner, which is the code
-in `trim/codes.spice`. The closest case is ff, where code 0 lies 48 mV above the rule. Once the replica bitline carried
+in `trim/codes.spice`. The closest case is ff, where code 0 lies 36 mV above the rule. Once the replica bitline carried
 a bitline's wiring, code 0 rose far above the rule and the trim no longer moves with the corner. Read access at ss
 is then set by code 1, so the replica's detector was made stronger (doc/notes/replica-wire-estimates.md).
 
@@ -300,17 +301,19 @@ uses and calls `make test`. The sequencer's benches need Icarus Verilog 13 and t
 `$FLOW_HOME`, both as they come with the machine. `doc/plots.py` draws the datasheet's plots (it needs matplotlib)
 from the committed fits and from a `signoff sim` run of the model bench at tt.
 
-The CI run of commit a7e7b44 on a clean clone (`.ci/run`, empty HOME, 8 cores) took 10,950 s of user CPU time
-(3.04 hours) and 301 s of system time, in 59.8 minutes of wall time, and ended SIGNOFF PASS for swdr_column and
-swdr16x16 and SIGNOFF OPEN for swdr_core, with the four planted faults caught. The machine also ran `make crossings`
-and the nominal trim search during that run, so the wall time is longer than it would be alone. A second clean-clone
-run, of commit e260601 (the same circuits and benches, with `make crossings` running for its first 13 minutes only),
-took 9,154 s of user CPU (2.54 hours) in 48.2 minutes and ended the same way. The user time is over
-our target of 2 hours: the slice now simulates three drawn columns and runs its trimmed code with both neighbour
-patterns (about 22 s a sample against 8 s, over 150 samples), and the model bench, which the trim-swap fault runs a
-second time at every corner, reads the three-column piece twice at every code and adds eight sense-amplifier offset
-runs. The target stays on the open list. signoff runs four simulations at a time because each whole-macro run holds
-about 3.7 GB (the largest process of the a7e7b44 run peaked at 3.75 GB under `/usr/bin/time -v`), over our own budget
+The CI run of commit 17a7bf7 on a clean clone (`.ci/run`, empty HOME, 8 cores, nothing else running) took 10,377 s of
+user CPU time (2.88 hours) and 327 s of system time, in 57.1 minutes of wall time, and ended SIGNOFF PASS for
+swdr_column and swdr16x16 and SIGNOFF OPEN for swdr_core, with the four planted faults caught. Earlier clean-clone runs
+took 10,950 s (commit a7e7b44, beside `make crossings`) and 9,154 s (commit e260601, with `make crossings` for its
+first 13 minutes), before the model bench was given the drawn array and three-column piece
+(doc/notes/model-bench-drawn-blocks.md). The user time is over our target of 2 hours. The slice alone takes about
+3,400 s (30 samples at five corners, each with three transients on the three-column piece), the model bench and the
+trim-swap fault's second run of it about 1,900 s, the pattern about 1,150 s and write_mc about 1,000 s. Three recorded
+attempts at a longer or error-controlled time step on the slice, write_mc and the array moved figures by up to 12 mV
+or 93 ps, or saved little, and none was adopted (doc/notes/ci-cpu-drawn-core.md). The target stays on the open list
+as out of reach with the rows and the design review's runs as they stand. signoff runs four simulations at a time
+because each whole-macro run holds about 3.7 GB (the largest process of the 17a7bf7 run peaked at 3.75 GB under
+`/usr/bin/time -v`), over our own budget
 of 2 GB, which stays on the open list as out of reach with the kit's models in ngspice
 (doc/notes/whole-macro-memory.md). All three configurations use ngspice's KLU solver. For CI time the slice skips its
 code-1 reads when the trimmed code is 1 (the runs would be the same), ends its code-4 run 0.8 ns after the second sae

@@ -89,8 +89,8 @@ which leaves 133.6 mV or more at ff sample 4 under mismatch (30 samples a corner
 ![differential and access against code](trim.png)
 
 The curves are the model's fits (model bench, column slice with the drawn three-column piece, nominal). The ss fit
-(`make model-params` on commit 0f62c09) gives 3.39 ns at code 1, 3.48 ns at code 2 and 3.57 ns at code 3, so at ss
-codes 3 and above would exceed 3.5 ns. A die at ss that fails code 0 and latches code 2 is therefore within 20 ps
+(`make model-params` on commit 17a7bf7) gives 3.40 ns at code 1, 3.49 ns at code 2 and 3.58 ns at code 3, so at ss
+codes 3 and above would exceed 3.5 ns. A die at ss that fails code 0 and latches code 2 is therefore within 13 ps
 of the limit, and the next stage, which draws the replica, must win back read access.
 
 The sequencer's March, replayed from its own pins on the whole macro at ss (`make march` on commit 0f62c09, extracted
@@ -99,7 +99,7 @@ read 0 errors over 336 bits at code 0 and at code 1, with access 3.40 and 3.45 n
 
 ## Results
 
-Every figure is from the CI run of `.ci/run` on a clean clone of commit a7e7b44 (2026-12-25). "Extracted" means
+Every figure is from the CI run of `.ci/run` on a clean clone of commit 17a7bf7 (2026-12-25). "Extracted" means
 that the run simulates the extracted netlist of the drawn array, of the slice's three-column piece or of the column,
 with the rest of the macro as schematics and wire estimates. "Schematic" means that the bench holds no drawn block. Model figures come from the real-number model fitted in
 the same run. Worst is over the five corners, and over the samples where a row has them.
@@ -117,9 +117,9 @@ the same run. Worst is over the five corners, and over the samples where a row h
 | function, pattern at every corner | 0 errors | 0 | every corner | extracted |
 | 300 MHz at tt (stretch) | 0 errors | 0 | tt | extracted |
 | sense amplifier offset, sigma of 30 | at most 15 mV | 9.56 mV | ff, sigma of 30 samples | schematic |
-| model access against the transistors | at most 10 % | 3.63 % | ff | model |
+| model access against the transistors | at most 10 % | 3.59 % | ff | model |
 | sequencer's code less the committed code | 0 | 0 | every corner | model |
-| model fit residual | at most 0.25 step | 0.116 | ff | model |
+| model fit residual | at most 0.25 step | 0.114 | ff | model |
 | sequencer bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | RTL |
 | sequencer flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 0.618 ns, 0.109 ns | slow and fast | routed |
 
@@ -175,7 +175,7 @@ decoders, replica timer and control are not drawn yet.
 ![read at code 1](read.png)
 
 The plots are drawn by `doc/plots.py`: the trim curves from the committed fits, the waveforms from a `signoff sim`
-run of the model bench at tt in the CI run of commit a7e7b44 (column slice with the drawn three-column piece, write
+run of the model bench at tt on the circuits of commit 17a7bf7 (column slice with the drawn three-column piece, write
 fixture with the drawn column).
 
 ## Not met and not run
