@@ -53,8 +53,8 @@ the function, access, power and 300 MHz rows. A slice sample spends about 18 of 
 The model bench grew by about 36 s a run when it was given the drawn array and three-column piece
 (model-bench-drawn-blocks.md), about 360 s over the ten runs of CI. The clean-clone CI run of commit 17a7bf7, with
 nothing else on the machine, took 10,377 s of user CPU in 57.1 minutes (9,154 s for commit e260601 before that change,
-in a run that shared its first 13 minutes with `make crossings`; runs of the same benches differ by several percent
-with the load of the machine).
+in a run that shared its first 13 minutes with `make crossings`). A run of commit 3fc5c4e, with the same benches and
+figures, took 11,444 s in 62.0 minutes: runs of the same benches differ by about 10 %.
 
 ## Result
 
