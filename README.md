@@ -140,7 +140,8 @@ word make the word and rdata X, and every written bit adds the energy of its pat
 accumulator. The model reads its parameters from a table given with `+params=FILE`.
 
 The model bench (`model/run.py`, a signoff command at every corner) makes three runs through the corner's header and
-netlist, which holds the extracted column, three-column piece and array: the column slice over all eight codes in one ngspice run, two reads 5 ns apart at each code
+netlist, which holds the extracted column, three-column piece and array: the column slice over all eight codes in
+one ngspice run, two reads 5 ns apart at each code
 (`benches/model_codes.sp`), one write of each pattern on the drawn column (`benches/model_energy.sp`), and a
 whole-macro run that writes two words and reads them back with every rdata bit toggling on both edges, then idles
 (`benches/model_read.sp`). `model/fit.py` fits the table to the first read of each code (a 1, the smaller
@@ -246,7 +247,8 @@ bits 0 and 1 at the replica load (model_fit) and the sequencer without its guard
 
 The committed model fits (`make model-params` on commit 17a7bf7: the drawn three-column piece and the drawn array,
 extracted, the replica with its wire estimates and its restore, nominal; the fits of commit 0f62c09 had been made on
-three and sixteen extracted columns with no coupling between them, doc/notes/model-bench-drawn-blocks.md) give the bitline differential at sae for each code, in mV,
+three and sixteen extracted columns with no coupling between them, doc/notes/model-bench-drawn-blocks.md) give the
+bitline differential at sae for each code, in mV,
 and the model's read access at code 1:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Access at 1 (ns) |
