@@ -8,7 +8,7 @@ the first whole macro, which read its netlists and the waveforms of its CI run, 
 pattern and the slice at a finer step and with the aggressor moved, made while the model was fitted. V1 to V10 come
 from a review of stages 2 and 3 that read the netlists, the layout scripts and the extraction of a CI run and made
 small runs on that extraction, and P1 to P5 from the review of the plan for the drawn core. W1 was found by reading
-the model bench's deck after stage 4. Where a
+the model bench's deck after stage 4, and X1 by whole-macro runs at ss with other clk drivers and rdata loads. Where a
 covering bench is not built yet, the finding stays on the open list (signoff/pending) until it is.
 
 .. list-table::
@@ -371,3 +371,9 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - The bench lists column3 and array, model/run.py maps probes to the flat names of their extraction, and the
        five corners' fits are regenerated (doc/notes/model-bench-drawn-blocks.md).
      - model_fit, model_dv_rises, model_access, model_read and model_trim_code, five corners.
+   * - X1
+     - Access, setup and hold were given without their clk drive and rdata load. At ss a heavier load or softer
+       clk edge can take access past 3.5 ns.
+     - Medium
+     - Named under the datasheet's Pin timing.
+     - pattern and pins benches.

@@ -35,14 +35,15 @@ clock drivers, and as the flops and inverters that load `rdata` and `q`.
 | we, waddr | in | 1, 4 | write enable and word, registered at clk rise |
 | wdata | in | 16 | write data, registered at clk rise |
 | re, raddr | in | 1, 4 | read enable and word, registered at clk rise |
-| rdata | out | 16 | read data, valid at most 3.5 ns after clk rise, held until the next read |
+| rdata | out | 16 | read data, valid at most 3.5 ns after clk rise with the clk drive and load given under Pin timing in the datasheet, held until the next read |
 | trim | in | 3 | sense-timing code, static, with 0 the fastest |
 | vdd, vss | supply | | core supply and ground |
 | vddwz | supply | | WZ driver supply, tied to vdd outside, with a pin of its own so that its energy can be measured |
 
-Every input except trim has a setup and a hold of 0.5 ns against clk rising at the pins. A read and a write to the
-same word in one cycle are outside the specification. The testbench checker refuses such a stimulus, and the model
-drives the word and rdata to X. The datasheet is doc/datasheet.md.
+The datasheet is doc/datasheet.md. Every input except trim has a setup and a hold of 0.5 ns against clk rising at the
+pins, with the clk drive and load given under Pin timing in the datasheet. A read and a write to the same word in one
+cycle are outside the specification. The testbench checker refuses such a stimulus, and the model drives the word and
+rdata to X.
 
 ## Operation
 

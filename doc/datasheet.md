@@ -14,7 +14,7 @@ and a test-mode sequencer picks the code on the macro's model. Every device is a
 | we, waddr | in | 1, 4 | write enable and word, registered at clk rise |
 | wdata | in | 16 | write data, registered at clk rise |
 | re, raddr | in | 1, 4 | read enable and word, registered at clk rise |
-| rdata | out | 16 | read data, valid at most 3.5 ns after clk rise, held until the next read |
+| rdata | out | 16 | read data, valid at most 3.5 ns after clk rise with the clk drive and load given under Pin timing, held until the next read |
 | trim | in | 3 | sense-timing code, static, 0 the fastest |
 | vdd, vss | supply | | core supply and ground |
 | vddwz | supply | | WZ driver supply, tied to vdd on the chip |
@@ -77,6 +77,12 @@ Setup and hold are given at the macro pins against the rising edge of clk, 50 % 
 A negative setup means that new data may arrive shortly after the clock edge and still be captured. The pattern
 bench drives every input pin at exactly these limits (the cycle's value from 0.5 ns before to 0.5 ns after the edge,
 its complement outside) and reads back with 0 errors at every corner.
+
+Read access, setup and hold are met with clk driven by a `sky130_fd_sc_hd__clkbuf_4` at the pin, which also clocks the
+sixteen rdata flops, and with each rdata bit loading one `sky130_fd_sc_hd__dfxtp_1` D pin and 20 fF of route. The
+pattern bench runs with exactly this clk and load. In the pins bench the same buffer drives the clk pin alone, which
+gives a sharper edge. Every input pin is driven by a `sky130_fd_sc_hd__buf_2`. A slower clk edge or a heavier rdata
+load lengthens read access, which at ss is within 50 ps of 3.5 ns.
 
 ## Read access and trim
 
