@@ -213,8 +213,9 @@ zero DRC errors in the kit's KLayout deck (antenna rules not run) and in Magic's
 column_function (column bench, 1-to-0 and 0-to-1 writes read back with the other words holding the opposite value)
 with 0 errors at five corners. The planted layout fault was caught by LVS. `signoff/swdr_core.toml` ended SIGNOFF OPEN:
 DRC, LVS (no port joined) and extraction of the array and the three-column piece passed, array_function read 0 bits
-wrong at five corners, and replica_order, met on the schematic with 0 order errors at five corners, stays open only
-because the replica timer is not drawn yet.
+wrong at five corners, and replica_order, met on the schematic with 0 order errors at five corners, stays open
+because the replica timer is not drawn yet. The locked limits also hold row_drivers_function, judged on the drawn row
+drivers, which stays on the open list with no bench until they are drawn.
 
 Rows of the project's own:
 
