@@ -309,7 +309,9 @@ The CI run of commit 17a7bf7 on a clean clone (`.ci/run`, empty HOME, 8 cores, n
 user CPU time (2.88 hours) and 327 s of system time, in 57.1 minutes of wall time, and ended SIGNOFF PASS for
 swdr_column and swdr16x16 and SIGNOFF OPEN for swdr_core, with the four planted faults caught. A clean-clone run of
 commit 3fc5c4e, which changes only documents and the open list's text, ended the same way with the same figures in
-11,444 s of user CPU and 62.0 minutes, so runs of the same benches differ by about 10 %. Earlier clean-clone runs
+11,444 s of user CPU and 62.0 minutes, so runs of the same benches differ by about 10 %. A clean-clone run of commit
+25d6a79, which adds the lock's new row to the open list, ended the same way with the same figures in 15,056 s of user
+CPU and 78.7 minutes (8 cores, Intel Xeon at 2.60 GHz, nothing else running), so the spread is wider than that. Earlier clean-clone runs
 took 10,950 s (commit a7e7b44, beside `make crossings`) and 9,154 s (commit e260601, with `make crossings` for its
 first 13 minutes), before the model bench was given the drawn array and three-column piece
 (doc/notes/model-bench-drawn-blocks.md). The user time is over our target of 2 hours. The slice alone takes about
