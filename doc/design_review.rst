@@ -373,7 +373,7 @@ covering bench is not built yet, the finding stays on the open list (signoff/pen
      - model_fit, model_dv_rises, model_access, model_read and model_trim_code, five corners.
    * - X1
      - Access, setup and hold were given without their clk drive and rdata load. At ss a heavier load or softer
-       clk edge can take access past 3.5 ns.
+       edge can exceed 3.5 ns.
      - Medium
      - Named under the datasheet's Pin timing.
-     - pattern and pins benches.
+     - read_access (pattern), pin_setup and pin_hold (pins).

@@ -311,9 +311,9 @@ swdr_column and swdr16x16 and SIGNOFF OPEN for swdr_core, with the four planted 
 commit 3fc5c4e, which changes only documents and the open list's text, ended the same way with the same figures in
 11,444 s of user CPU and 62.0 minutes, so runs of the same benches differ by about 10 %. A clean-clone run of commit
 25d6a79, which adds the lock's new row to the open list, ended the same way with the same figures in 15,056 s of user
-CPU and 78.7 minutes (8 cores, Intel Xeon at 2.60 GHz, nothing else running), so the spread is wider than that. Earlier clean-clone runs
-took 10,950 s (commit a7e7b44, beside `make crossings`) and 9,154 s (commit e260601, with `make crossings` for its
-first 13 minutes), before the model bench was given the drawn array and three-column piece
+CPU and 78.7 minutes (8 cores, Intel Xeon at 2.60 GHz, nothing else running), so the spread is wider than that.
+Earlier clean-clone runs took 10,950 s (commit a7e7b44, beside `make crossings`) and 9,154 s (commit e260601, with
+`make crossings` for its first 13 minutes), before the model bench was given the drawn array and three-column piece
 (doc/notes/model-bench-drawn-blocks.md). The user time is over our target of 2 hours. The slice alone takes about
 3,400 s (30 samples at five corners, each with three transients on the three-column piece), the model bench and the
 trim-swap fault's second run of it about 1,900 s, the pattern about 1,150 s and write_mc about 1,000 s. Three recorded
